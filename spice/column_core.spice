@@ -36,7 +36,7 @@ cblb BLB VSS 6.3f
 cvddv VDDV VSS 5f
 cgndv GNDV VSS 5f
 * column n-well on VDDV: 42 um by 1.6 um over the substrate
-dnw VSS VDDV sky130_fd_pr__model__parasitic__diode_pd2nw area=67 perim=87
+xdnw VSS VDDV sky130_fd_pr__model__parasitic__diode_pd2nw area=67 perim=87
 * flag line to the macro edge: 60 um of met2
 cflag FLAG VSS 8f
 .ends column_core
