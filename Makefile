@@ -11,7 +11,7 @@ RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic test pytest signoff macro clean
+.PHONY: all netlists logic logic-test test pytest signoff macro clean
 
 all: netlists logic
 
@@ -31,11 +31,29 @@ $(BUILD)/netlist/%.spice: xschem/%.sch | $(BUILD)/home/.xschem
 
 logic: $(COSIM)
 
-# build the logic for d_cosim; vlnggen leaves the shared object in the current folder
+# build the logic for d_cosim. vlnggen names its output after a source ending
+# in .v, so a .sv top comes out as .so. Verilator sorts ports by width only, so
+# the order of the generated port lists is checked against the wrapper's.
+COSIM_INPUTS := control_in din wmask fp fn
+COSIM_OUTPUTS := control_out d wm tp_63_48 tp_47_32 tp_31_16 tp_15_0 tn_63_48 tn_47_32 tn_31_16 tn_15_0
 $(COSIM): $(RTL)
-	@mkdir -p $(BUILD)/vlnggen
-	cd $(BUILD)/vlnggen && ngspice vlnggen $(abspath rtl/una_bated_cal_cosim.sv)
-	cp $(BUILD)/vlnggen/una_bated_cal_cosim.so $@
+	@rm -rf $(BUILD)/vlnggen && mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- -y ../../rtl ../../rtl/una_bated_cal_cosim.sv > vlnggen.log 2>&1
+	@test -f $(BUILD)/vlnggen/.so || { echo "vlnggen built nothing, see $(BUILD)/vlnggen/vlnggen.log"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen/_obj_dir/inputs.h | xargs)" = "$(COSIM_INPUTS)" \
+		|| { echo "d_cosim input order differs from rtl/una_bated_cal_cosim.sv"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen/_obj_dir/outputs.h | xargs)" = "$(COSIM_OUTPUTS)" \
+		|| { echo "d_cosim output order differs from rtl/una_bated_cal_cosim.sv"; exit 1; }
+	cp $(BUILD)/vlnggen/.so $@
+
+# quick self-checking test of the calibration logic in Verilator
+logic-test: $(BUILD)/logic-test/una_bated_cal_tb
+	$<
+
+$(BUILD)/logic-test/una_bated_cal_tb: tests/logic/una_bated_cal_tb.sv rtl/una_bated_cal.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 2 --top-module una_bated_cal_tb -Mdir $(@D)/obj -o ../una_bated_cal_tb \
+		$^ > $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
 test: all pytest signoff
 
