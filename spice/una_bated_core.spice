@@ -78,6 +78,39 @@ csae SAE VSS 12f
 crbyp RBYP VSS 12f
 ccal CAL VSS 12f
 cclr CLR VSS 12f
+* per-column write enables and masks: 4.5 um per column along the array plus 20 um down the column, met2 at 0.15 fF/um
+cwec0 WEC0 VSS 3.7f
+cwec1 WEC1 VSS 4.3f
+cwec2 WEC2 VSS 5.0f
+cwec3 WEC3 VSS 5.7f
+cwec4 WEC4 VSS 6.4f
+cwec5 WEC5 VSS 7.0f
+cwec6 WEC6 VSS 7.7f
+cwec7 WEC7 VSS 8.4f
+cwec8 WEC8 VSS 9.1f
+cwec9 WEC9 VSS 9.8f
+cwec10 WEC10 VSS 10.4f
+cwec11 WEC11 VSS 11.1f
+cwec12 WEC12 VSS 11.8f
+cwec13 WEC13 VSS 12.4f
+cwec14 WEC14 VSS 13.1f
+cwec15 WEC15 VSS 13.8f
+cmask0 MASK0 VSS 3.7f
+cmask1 MASK1 VSS 4.3f
+cmask2 MASK2 VSS 5.0f
+cmask3 MASK3 VSS 5.7f
+cmask4 MASK4 VSS 6.4f
+cmask5 MASK5 VSS 7.0f
+cmask6 MASK6 VSS 7.7f
+cmask7 MASK7 VSS 8.4f
+cmask8 MASK8 VSS 9.1f
+cmask9 MASK9 VSS 9.8f
+cmask10 MASK10 VSS 10.4f
+cmask11 MASK11 VSS 11.1f
+cmask12 MASK12 VSS 11.8f
+cmask13 MASK13 VSS 12.4f
+cmask14 MASK14 VSS 13.1f
+cmask15 MASK15 VSS 13.8f
 * bias lines to 16 columns
 cvbn VBN VSS 10f
 cvbp VBP VSS 10f
