@@ -8,4 +8,8 @@ xcc VDD VSS BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 W
 xpre VDD BL BLB PRE_N precharge
 xwd VDD VSS BL BLB D WEC write_driver
 xsa VDD VSS BL BLB SAE Q sense_amp
+
+* estimated wire load, removed once the column is drawn
+* sense output to the macro edge: 65 um of met2 at 0.15 fF/um
+cq Q VSS 10f
 .ends column
