@@ -603,7 +603,7 @@ C {lab_pin.sym} 1800 -70 0 1 {name=l129 lab=gx}
 C {lab_pin.sym} 1800 -100 0 1 {name=l130 lab=VDD}
 T {guard switch} 1840 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 100 0 0 {name=ML
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -620,7 +620,7 @@ C {lab_pin.sym} 1800 70 0 1 {name=l131 lab=det}
 C {lab_pin.sym} 1760 100 0 0 {name=l132 lab=nb}
 C {lab_pin.sym} 1800 130 0 1 {name=l133 lab=vl}
 C {lab_pin.sym} 1800 100 0 1 {name=l134 lab=VSS}
-T {load} 1840 30 0 0 0.2 0.2 {}
+T {load, wide because the short nfet is three times weaker per square than the diode} 1840 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 300 0 0 {name=MC
 W=0.42
 L=0.15
