@@ -11,7 +11,7 @@ RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic logic-test test pytest signoff macro clean
+.PHONY: all netlists logic logic-test test pytest signoff macro threshold-sweep clean
 
 all: netlists logic
 
@@ -68,6 +68,14 @@ signoff: all
 # the main job: the whole macro at the typical corner
 macro: all
 	signoff sim signoff/una_bated.toml macro --corner tt
+
+# step threshold of both sensing cells at every code, outside CI
+threshold-sweep: $(NETLISTS)
+	@mkdir -p $(BUILD)/sweeps
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $(NETLISTS) > $(BUILD)/sweeps/cells.spice
+	sed 's|^\.lib sky130.lib.spice|.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' \
+		benches/sweeps/threshold.sp > $(BUILD)/sweeps/threshold.sp
+	cd $(BUILD)/sweeps && ngspice -b threshold.sp 2>&1 | tee threshold.log | grep -E '^(code|[0-9]+ )'
 
 clean:
 	rm -rf $(BUILD)

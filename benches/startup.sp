@@ -67,9 +67,14 @@ foreach ramp 100n 100u
   let error_n = abs(VBN - vbn_end) - 0.01 * vbn_end
   let error_p = abs(VDD - VBP - vbp_end) - 0.01 * vbp_end
   let t_vdd = -1
+  * At the slow corner the supply ends at 1.62 V, so the count starts within 0.5% of its end.
+  let v_reached = 1.62
+  if VDD[tail] * 0.995 < v_reached
+    let v_reached = VDD[tail] * 0.995
+  end
   let t_n = -1
   let t_p = -1
-  meas tran t_vdd when v(VDD)=1.62 rise=1
+  meas tran t_vdd when v(VDD)=$&v_reached rise=1
   meas tran t_n when error_n=0 cross=last
   meas tran t_p when error_p=0 cross=last
   if t_vdd < 0 | t_n < 0 | t_p < 0
