@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bitline precharge and equaliser, on while PRE_N is low} -260 -420 0 0 0.3 0.3 {}
-T {a fully discharged bitline (about 22 fF) is back within 1 mV of VDD in 2 ns at ss} -260 -390 0 0 0.25 0.25 {}
+T {a fully discharged bitline is back within 1 mV of VDD 0.8 ns after PRE_N falls at ss} -260 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -330 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -240 -300 0 0 {name=p2 lab=BL}
 C {iopin.sym} -240 -270 0 0 {name=p3 lab=BLB}
@@ -24,7 +24,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {BL pull-up: twice minimum for the 2 ns recovery at ss} 40 -220 0 0 0.2 0.2 {}
+T {BL pull-up: twice minimum, recovers the bitline in 0.8 ns at ss} 40 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -160 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -160 0 0 {name=l3 lab=PRE_N}

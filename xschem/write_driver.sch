@@ -137,7 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pull-down stack: 2.4 times the access device} 640 -60 0 0 0.2 0.2 {}
+T {pull-down stack: each device 2.4 times the access width} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=BL}
 C {lab_pin.sym} 620 0 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l27 lab=db}
