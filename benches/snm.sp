@@ -2,8 +2,6 @@
 
 .include ../spice/column_core.spice
 
-.csparam top={vdd}
-
 * supply
 vdd vdd 0 {vdd}
 
@@ -24,10 +22,12 @@ xload_fp fp 0 0 vdd vdd fp_pin sky130_fd_sc_hd__buf_1
 xload_fn fn 0 0 vdd vdd fn_pin sky130_fd_sc_hd__buf_1
 xload_flag flag 0 0 vdd vdd flag_pin sky130_fd_sc_hd__buf_1
 
-* forcing sources: each is switched in by dropping its resistor from 1 Tohm to 1 mohm
-vforce_q force_q 0 0
+* forcing ramps, each switched in by dropping its resistor from 1 Tohm to 1 mohm
+* A 50 ns ramp stands in for .dc, because in HSPICE compatibility mode every DC point is solved
+* afresh with gmin stepping, which is 30 times slower here and once landed on a wrong state.
+vforce_q force_q 0 pwl(0 0 50n {vdd})
 rforce_q force_q x1.xcell15.q 1e12
-vforce_qb force_qb 0 0
+vforce_qb force_qb 0 pwl(0 0 50n {vdd})
 rforce_qb force_qb x1.xcell15.qb 1e12
 
 * the other cells alternate, so the rail carries a typical load
@@ -48,16 +48,24 @@ rforce_qb force_qb x1.xcell15.qb 1e12
 .nodeset v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
 
 .control
-* sweep q and record qb
-alter rforce_q = 1e-3
-dc vforce_q 0 $&top 2m
-wrdata butterfly_q.txt v(x1.xcell15.qb)
+save v(x1.xcell15.q) v(x1.xcell15.qb)
 
-* sweep qb and record q
+* ramp q and record qb
+alter rforce_q = 1e-3
+tran 50p 50n
+let q = v(x1.xcell15.q)
+let qb = v(x1.xcell15.qb)
+setscale q
+wrdata butterfly_q.txt qb
+
+* ramp qb and record q
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
-dc vforce_qb 0 $&top 2m
-wrdata butterfly_qb.txt v(x1.xcell15.q)
+tran 50p 50n
+let q = v(x1.xcell15.q)
+let qb = v(x1.xcell15.qb)
+setscale qb
+wrdata butterfly_qb.txt q
 .endc
 
 .end
