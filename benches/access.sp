@@ -378,6 +378,24 @@ xload_flag15 flag15 0 0 vdd vdd flag15_pin sky130_fd_sc_hd__buf_1
 .ic v(x1.xcol14.xsa.qi)={vdd} v(x1.xcol14.xsa.qn)=0
 .ic v(x1.xcol15.xsa.qi)={vdd} v(x1.xcol15.xsa.qn)=0
 
+* flags start clear
+.ic v(fp0)=0 v(fn0)=0 v(x1.xcol0.xcc.xfl.fpb)={vdd} v(x1.xcol0.xcc.xfl.fnb)={vdd}
+.ic v(fp1)=0 v(fn1)=0 v(x1.xcol1.xcc.xfl.fpb)={vdd} v(x1.xcol1.xcc.xfl.fnb)={vdd}
+.ic v(fp2)=0 v(fn2)=0 v(x1.xcol2.xcc.xfl.fpb)={vdd} v(x1.xcol2.xcc.xfl.fnb)={vdd}
+.ic v(fp3)=0 v(fn3)=0 v(x1.xcol3.xcc.xfl.fpb)={vdd} v(x1.xcol3.xcc.xfl.fnb)={vdd}
+.ic v(fp4)=0 v(fn4)=0 v(x1.xcol4.xcc.xfl.fpb)={vdd} v(x1.xcol4.xcc.xfl.fnb)={vdd}
+.ic v(fp5)=0 v(fn5)=0 v(x1.xcol5.xcc.xfl.fpb)={vdd} v(x1.xcol5.xcc.xfl.fnb)={vdd}
+.ic v(fp6)=0 v(fn6)=0 v(x1.xcol6.xcc.xfl.fpb)={vdd} v(x1.xcol6.xcc.xfl.fnb)={vdd}
+.ic v(fp7)=0 v(fn7)=0 v(x1.xcol7.xcc.xfl.fpb)={vdd} v(x1.xcol7.xcc.xfl.fnb)={vdd}
+.ic v(fp8)=0 v(fn8)=0 v(x1.xcol8.xcc.xfl.fpb)={vdd} v(x1.xcol8.xcc.xfl.fnb)={vdd}
+.ic v(fp9)=0 v(fn9)=0 v(x1.xcol9.xcc.xfl.fpb)={vdd} v(x1.xcol9.xcc.xfl.fnb)={vdd}
+.ic v(fp10)=0 v(fn10)=0 v(x1.xcol10.xcc.xfl.fpb)={vdd} v(x1.xcol10.xcc.xfl.fnb)={vdd}
+.ic v(fp11)=0 v(fn11)=0 v(x1.xcol11.xcc.xfl.fpb)={vdd} v(x1.xcol11.xcc.xfl.fnb)={vdd}
+.ic v(fp12)=0 v(fn12)=0 v(x1.xcol12.xcc.xfl.fpb)={vdd} v(x1.xcol12.xcc.xfl.fnb)={vdd}
+.ic v(fp13)=0 v(fn13)=0 v(x1.xcol13.xcc.xfl.fpb)={vdd} v(x1.xcol13.xcc.xfl.fnb)={vdd}
+.ic v(fp14)=0 v(fn14)=0 v(x1.xcol14.xcc.xfl.fpb)={vdd} v(x1.xcol14.xcc.xfl.fnb)={vdd}
+.ic v(fp15)=0 v(fn15)=0 v(x1.xcol15.xcc.xfl.fpb)={vdd} v(x1.xcol15.xcc.xfl.fnb)={vdd}
+
 .control
 save v(x1.wl15) v(q15) v(x1.sae) v(x1.bl15) v(x1.blb15) v(x1.xcol15.xcc.xcell15.q)
 tran 50p 80n
@@ -387,8 +405,10 @@ let read0 = -1
 let read1 = -1
 let write0 = -1
 let write1 = -1
-let data0 = -1
-let data1 = -1
+let data0 = -100
+let data1 = -100
+let sense0 = -1
+let sense1 = -1
 let bl0 = -100
 let blb0 = -100
 let bl1 = -100
@@ -404,7 +424,9 @@ meas tran read1 trig v(x1.wl15) val=$&half td=70n rise=1 targ v(q15) val=$&half 
 meas tran data0 find v(q15) at=49n
 meas tran data1 find v(q15) at=79n
 
-* bitline split at the sense enable
+* word line to sense enable, and the bitline split it leaves
+meas tran sense0 trig v(x1.wl15) val=$&half td=30n rise=1 targ v(x1.sae) val=$&half td=30n rise=1
+meas tran sense1 trig v(x1.wl15) val=$&half td=70n rise=1 targ v(x1.sae) val=$&half td=70n rise=1
 meas tran bl0 find v(x1.bl15) when v(x1.sae)=$&half td=30n rise=1
 meas tran blb0 find v(x1.blb15) when v(x1.sae)=$&half td=30n rise=1
 meas tran bl1 find v(x1.bl15) when v(x1.sae)=$&half td=70n rise=1
@@ -418,7 +440,7 @@ if write0 > 0 and write1 > 0
 else
   echo "the far cell did not flip on a write"
 end
-if read0 > 0 and read1 > 0 and data0 >= 0 and data0 < half and data1 > half
+if read0 > 0 and read1 > 0 and data0 > -10 and data0 < half and data1 > half
   let read0_ns = read0 * 1e9
   let read1_ns = read1 * 1e9
   let read_ns = read0_ns
@@ -433,6 +455,11 @@ if bl0 > -10 and blb0 > -10 and bl1 > -10 and blb1 > -10
   let split0_mv = (blb0 - bl0) * 1e3
   let split1_mv = (bl1 - blb1) * 1e3
   print split0_mv split1_mv
+end
+if sense0 > 0 and sense1 > 0
+  let sense0_ns = sense0 * 1e9
+  let sense1_ns = sense1 * 1e9
+  print sense0_ns sense1_ns
 end
 .endc
 

@@ -25,34 +25,38 @@ xload_flag flag 0 0 vdd vdd flag_pin sky130_fd_sc_hd__buf_1
 * forcing ramps, each switched in by dropping its resistor from 1 Tohm to 1 mohm
 * A 50 ns ramp stands in for .dc, because in HSPICE compatibility mode every DC point is solved
 * afresh with gmin stepping, which is 30 times slower here and once landed on a wrong state.
-vforce_q force_q 0 pwl(0 0 50n {vdd})
+* The ramp waits 5 ns for the column to settle from its initial conditions.
+vforce_q force_q 0 pwl(0 0 5n 0 55n {vdd})
 rforce_q force_q x1.xcell15.q 1e12
-vforce_qb force_qb 0 pwl(0 0 50n {vdd})
+vforce_qb force_qb 0 pwl(0 0 5n 0 55n {vdd})
 rforce_qb force_qb x1.xcell15.qb 1e12
 
-* the other cells alternate, so the rail carries a typical load
-.nodeset v(x1.xcell0.q)=0 v(x1.xcell0.qb)={vdd}
-.nodeset v(x1.xcell1.q)={vdd} v(x1.xcell1.qb)=0
-.nodeset v(x1.xcell2.q)=0 v(x1.xcell2.qb)={vdd}
-.nodeset v(x1.xcell3.q)={vdd} v(x1.xcell3.qb)=0
-.nodeset v(x1.xcell4.q)=0 v(x1.xcell4.qb)={vdd}
-.nodeset v(x1.xcell5.q)={vdd} v(x1.xcell5.qb)=0
-.nodeset v(x1.xcell6.q)=0 v(x1.xcell6.qb)={vdd}
-.nodeset v(x1.xcell7.q)={vdd} v(x1.xcell7.qb)=0
-.nodeset v(x1.xcell8.q)=0 v(x1.xcell8.qb)={vdd}
-.nodeset v(x1.xcell9.q)={vdd} v(x1.xcell9.qb)=0
-.nodeset v(x1.xcell10.q)=0 v(x1.xcell10.qb)={vdd}
-.nodeset v(x1.xcell11.q)={vdd} v(x1.xcell11.qb)=0
-.nodeset v(x1.xcell12.q)=0 v(x1.xcell12.qb)={vdd}
-.nodeset v(x1.xcell13.q)={vdd} v(x1.xcell13.qb)=0
-.nodeset v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
+* The other cells alternate. They need .ic, because the DC solution ignores .nodeset and leaves them metastable.
+.ic v(x1.xcell0.q)=0 v(x1.xcell0.qb)={vdd}
+.ic v(x1.xcell1.q)={vdd} v(x1.xcell1.qb)=0
+.ic v(x1.xcell2.q)=0 v(x1.xcell2.qb)={vdd}
+.ic v(x1.xcell3.q)={vdd} v(x1.xcell3.qb)=0
+.ic v(x1.xcell4.q)=0 v(x1.xcell4.qb)={vdd}
+.ic v(x1.xcell5.q)={vdd} v(x1.xcell5.qb)=0
+.ic v(x1.xcell6.q)=0 v(x1.xcell6.qb)={vdd}
+.ic v(x1.xcell7.q)={vdd} v(x1.xcell7.qb)=0
+.ic v(x1.xcell8.q)=0 v(x1.xcell8.qb)={vdd}
+.ic v(x1.xcell9.q)={vdd} v(x1.xcell9.qb)=0
+.ic v(x1.xcell10.q)=0 v(x1.xcell10.qb)={vdd}
+.ic v(x1.xcell11.q)={vdd} v(x1.xcell11.qb)=0
+.ic v(x1.xcell12.q)=0 v(x1.xcell12.qb)={vdd}
+.ic v(x1.xcell13.q)={vdd} v(x1.xcell13.qb)=0
+.ic v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
+
+* flags start clear
+.ic v(fp)=0 v(fn)=0 v(x1.xfl.fpb)={vdd} v(x1.xfl.fnb)={vdd}
 
 .control
 save v(x1.xcell15.q) v(x1.xcell15.qb)
 
 * ramp q and record qb
 alter rforce_q = 1e-3
-tran 50p 50n
+tran 50p 55n 5n
 let q = v(x1.xcell15.q)
 let qb = v(x1.xcell15.qb)
 setscale q
@@ -61,7 +65,7 @@ wrdata butterfly_q.txt qb
 * ramp qb and record q
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
-tran 50p 50n
+tran 50p 55n 5n
 let q = v(x1.xcell15.q)
 let qb = v(x1.xcell15.qb)
 setscale qb
