@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {StrongARM sense amplifier with a NOR set-reset output latch} -260 -420 0 0 0.3 0.3 {}
-T {precharged while SAE is low; sb falls when BL > BLB and sets Q} -260 -390 0 0 0.25 0.25 {}
+T {precharged while SAE is low, sb falls when BL > BLB and sets Q} -260 -390 0 0 0.25 0.25 {}
 T {input offset sigma about 13 mV (16 mismatch samples at tt)} -260 -360 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -240 -270 0 0 {name=p2 lab=VSS}

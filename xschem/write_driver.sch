@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Write driver: two tri-state inverters, BL = D and BLB = not D while WEC is high} -260 -420 0 0 0.3 0.3 {}
-T {the cell access device limits the flip, so wider stacks gain nothing (far cell flips in 0.3 ns at ss)} -260 -390 0 0 0.25 0.25 {}
+T {the cell access device limits the flip, so wider stacks gain nothing (the far cell flips in 0.3 ns at ss)} -260 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -330 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -240 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -240 -270 0 0 {name=p3 lab=BL}
