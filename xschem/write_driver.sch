@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Write driver: two tri-state inverters, BL = D and BLB = not D while WEC is high} -260 -420 0 0 0.3 0.3 {}
-T {the cell access device limits the flip, so wider stacks gain nothing (far cell flips in 0.3 ns at ss)} -260 -390 0 0 0.25 0.25 {}
+T {the cell access device limits the flip, so wider stacks gain nothing (the far cell flips in 0.3 ns at ss)} -260 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -330 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -240 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -240 -270 0 0 {name=p3 lab=BL}
@@ -137,7 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pull-down stack: 2.4 times the access device} 640 -60 0 0 0.2 0.2 {}
+T {pull-down stack: each device 2.4 times the access width} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=BL}
 C {lab_pin.sym} 620 0 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l27 lab=db}
