@@ -1,7 +1,6 @@
 # una-bated build
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
@@ -11,9 +10,21 @@ RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic logic-test test pytest signoff macro threshold-sweep clean
+# Python packages live in a venv inside the build; benches and tests find it first on PATH
+VENV := $(BUILD)/venv
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: netlists logic
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep clean
+
+all: venv netlists logic
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -55,9 +66,9 @@ $(BUILD)/logic-test/una_bated_cal_tb: tests/logic/una_bated_cal_tb.sv rtl/una_ba
 	verilator --binary --timing -j 2 --top-module una_bated_cal_tb -Mdir $(@D)/obj -o ../una_bated_cal_tb \
 		$^ > $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
-test: all pytest signoff
+test: all pytest logic-test signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration whole, then show what is still open
