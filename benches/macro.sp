@@ -11,73 +11,111 @@ una-bated macro: calibration, every word written and read, one upset and its cle
 vcore vddc 0 {vdd}
 vbench vddb 0 {vdd}
 
-* clock: 91 cycles, then held low for the standby window
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 91)
+* clock, stopped low by the control section for the standby window
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 200)
 
 * reset released at 25 ns, before the first falling edge at 40 ns
 vrst urst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 
-* user port: 16 writes launched from the falling edge at 1080 ns, then 16 reads
-* from 1400 ns, both in address order. Calibration takes at most 51 cycles and
-* ends by 1060 ns.
-ven uen 0 pwl(0 0 1080.5n 0 1080.6n {vdd} 1720.5n {vdd} 1720.6n 0)
-vwe uwe 0 pwl(0 0 1080.5n 0 1080.6n {vdd} 1400.5n {vdd} 1400.6n 0)
-va0 ua0 0 pulse(0 {vdd} 1100.5n 100p 100p 19.9n 40n 16)
-va1 ua1 0 pulse(0 {vdd} 1120.5n 100p 100p 39.9n 80n 8)
-va2 ua2 0 pulse(0 {vdd} 1160.5n 100p 100p 79.9n 160n 4)
-va3 ua3 0 pulse(0 {vdd} 1240.5n 100p 100p 159.9n 320n 2)
+* user port, idle until the control section schedules it after calibration
+ven uen 0 pwl(0 0 1n 0)
+vwe uwe 0 pwl(0 0 1n 0)
+va0 ua0 0 pulse(0 0 1n 100p 100p 19.9n 40n 1)
+va1 ua1 0 pulse(0 0 1n 100p 100p 39.9n 80n 1)
+va2 ua2 0 pulse(0 0 1n 100p 100p 79.9n 160n 1)
+va3 ua3 0 pulse(0 0 1n 100p 100p 159.9n 320n 1)
 vwm uwm 0 {vdd}
+vclr uclr 0 pwl(0 0 1n 0)
 
-* upset in the idle cycle from 1750 ns: 50 fC on the 1 node of word 15, column 15
-istrike x1.xcol15.xcc.xcell15.q 0 exp(0 0.556m 1755n 10p 1755n 100p)
+* upset on the 1 node of word 15, column 15, placed by the control section
+istrike x1.xcol15.xcc.xcell15.q 0 exp(0 0 1n 10p 1n 100p)
 
-* user clear 30 ns after the upset
-vclr uclr 0 pwl(0 0 1785n 0 1785.1n {vdd} 1805n {vdd} 1805.1n 0)
-
-.option klu trtol=2
-.tran 0.5n 1900n
+.option klu
+* The end time covers the longest calibration (51 cycles, BUSY low by 1060 ns)
+* and the user sequence after it. The run stops earlier once the sequence is done.
+.tran 0.5n 1920n
 
 .control
-save v(vddc) v(busy) v(cal_fail) v(x1.xcol15.xcc.vddv) i(vcore)
+* Any XSPICE device makes ngspice cut trtol to 1, which more than doubles the
+* run time of the whole core. A trtol of 3 keeps the access timing within
+* about 0.15 ns of a run at 20 ps steps.
+set xtrtol=3
+save v(uwm) v(busy) v(cal_fail) v(x1.xcol15.xcc.vddv) i(vcore)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 save v(flag8) v(flag9) v(flag10) v(flag11) v(flag12) v(flag13) v(flag14) v(flag15)
-run
 
-* logic threshold from the supply
-meas tran supply find v(vddc) at=1n
+* run the calibration until BUSY falls
+echo "running the calibration"
+stop when time gt 100n
+run
+delete all
+let supply = v(uwm)[0]
 let half = supply / 2
 let errors = 0
-
-* check calibration
-echo "checking calibration"
-meas tran busy_high find v(busy) at=100n
-meas tran busy_end find v(busy) at=1075n
-meas tran fail_end find v(cal_fail) at=1075n
-if busy_high < half
-  echo "BUSY never rose"
+stop when v(busy) lt $&half
+resume
+delete all
+let last = length(time) - 1
+let t_busy = time[last]
+let busy_now = v(busy)[last]
+let fail_now = v(cal_fail)[last]
+if busy_now > half
+  echo "calibration not finished"
   let errors = errors + 1
+  print errors
+  quit
 end
-if busy_end > half
-  echo "calibration not finished at 1075 ns"
-  let errors = errors + 1
-else
-  if busy_high > half
-    meas tran busy_fall when v(busy)=$&half fall=1 from=30n
-    let cal_cycles = ceil((busy_fall - 25e-9) / 20e-9)
-    print cal_cycles
-  end
-end
-if fail_end > half
+let cal_cycles = ceil((t_busy - 25e-9) / 20e-9)
+print cal_cycles
+if fail_now > half
   echo "CAL_FAIL is set"
   let errors = errors + 1
 end
+
+* Schedule the user sequence from the falling edge that dropped BUSY. Cycle m
+* is launched 0.5 ns after the falling edge base + 20 ns * m: writes of words
+* 0 to 15 in cycles 1 to 16, reads in 17 to 32, the upset in idle cycle 34,
+* the clear 30 ns after it and the last clock edge in cycle 38.
+let base = 20e-9 * floor(t_busy / 20e-9)
+let launch = base + 0.5e-9
+let t = launch + 20e-9
+let t2 = t + 0.1e-9
+let t3 = launch + 660e-9
+let t4 = t3 + 0.1e-9
+alter @ven[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
+let t3 = launch + 340e-9
+let t4 = t3 + 0.1e-9
+alter @vwe[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
+let t = launch + 40e-9
+alter @va0[pulse] = [ 0 $&supply $&t 100p 100p 19.9n 40n 16 ]
+let t = launch + 60e-9
+alter @va1[pulse] = [ 0 $&supply $&t 100p 100p 39.9n 80n 8 ]
+let t = launch + 100e-9
+alter @va2[pulse] = [ 0 $&supply $&t 100p 100p 79.9n 160n 4 ]
+let t = launch + 180e-9
+alter @va3[pulse] = [ 0 $&supply $&t 100p 100p 159.9n 320n 2 ]
+let t_strike = base + 695e-9
+alter @istrike[exp] = [ 0 0.556m $&t_strike 10p $&t_strike 100p ]
+let t = t_strike + 30e-9
+let t2 = t + 0.1e-9
+let t3 = t + 20e-9
+let t4 = t3 + 0.1e-9
+alter @vclr[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
+let pulses = floor((base + 760e-9) / 20e-9 + 0.5)
+alter @vclk[pulse] = [ 0 $&supply 10n 100p 100p 9.9n 20n $&pulses ]
+let t_end = base + 840e-9
+
+* run the user sequence and the standby window
+echo "running writes, reads, the upset and the clear"
+stop when time gt $&t_end
+resume
 
 * check every read against the written word
 echo "checking reads of words 0 to 15"
 let word = 0
 while word < 16
-  let at = 1425e-9 + word * 20e-9
+  let at = base + 365e-9 + word * 20e-9
   let wrong = 0
   let bit = 0
   while bit < 16
@@ -106,10 +144,12 @@ end
 
 * count flags raised by the writes and reads
 echo "checking flags before the upset"
+let from = base + 5e-9
+let to = t_strike - 1e-9
 let false_flags = 0
 let column = 0
 while column < 16
-  meas tran peak max v(flag$&column) from=1065n to=1754n
+  meas tran peak max v(flag$&column) from=$&from to=$&to
   if peak > half
     echo "column $&column flagged before the upset"
     let false_flags = false_flags + 1
@@ -121,34 +161,48 @@ print false_flags
 
 * check the upset's flag and no other
 echo "checking the upset"
-meas tran struck find v(flag15) at=1758n
+let at = t_strike - 0.1e-9
+meas tran flag_before find v(flag15) at=$&at
+let at = t_strike + 3e-9
+meas tran struck find v(flag15) at=$&at
 if struck < half
   echo "column 15 not flagged within 3 ns"
   let errors = errors + 1
-else
-  meas tran flag_rise when v(flag15)=$&half rise=1 from=1755n
-  let detect_ns = (flag_rise - 1755e-9) * 1e9
-  print detect_ns
 end
+if struck > half
+  if flag_before < half
+    meas tran flag_rise when v(flag15)=$&half rise=1 from=$&t_strike
+    let detect_ns = (flag_rise - t_strike) * 1e9
+    print detect_ns
+  end
+end
+let before = t_strike - 0.1e-9
+let to = t_strike + 29e-9
 let column = 0
 while column < 15
-  meas tran peak max v(flag$&column) from=1754n to=1784n
-  if peak > half
-    echo "column $&column flagged by the upset in column 15"
-    let errors = errors + 1
+  meas tran level find v(flag$&column) at=$&before
+  meas tran peak max v(flag$&column) from=$&t_strike to=$&to
+  if level < half
+    if peak > half
+      echo "column $&column flagged by the upset in column 15"
+      let errors = errors + 1
+    end
   end
   let column = column + 1
 end
-meas tran rail_rest find v(x1.xcol15.xcc.vddv) at=1754n
-meas tran rail_low min v(x1.xcol15.xcc.vddv) from=1755n to=1765n
+let at = t_strike - 1e-9
+let to = t_strike + 10e-9
+meas tran rail_rest find v(x1.xcol15.xcc.vddv) at=$&at
+meas tran rail_low min v(x1.xcol15.xcc.vddv) from=$&t_strike to=$&to
 let drop_mv = (rail_rest - rail_low) * 1000
 print drop_mv
 
 * check the clear and the idle cycles after it
 echo "checking the clear"
+let from = t_strike + 40e-9
 let column = 0
 while column < 16
-  meas tran peak max v(flag$&column) from=1795n to=1900n
+  meas tran peak max v(flag$&column) from=$&from to=$&t_end
   if peak > half
     echo "column $&column still flagged after the clear"
     let errors = errors + 1
@@ -157,7 +211,8 @@ while column < 16
 end
 
 * standby with the clock held low
-meas tran core_current avg i(vcore) from=1850n to=1900n
+let from = t_end - 50e-9
+meas tran core_current avg i(vcore) from=$&from to=$&t_end
 let standby_ua = -core_current * 1e6
 print standby_ua
 
