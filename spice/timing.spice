@@ -8,17 +8,21 @@
 xstart CLK EN VSS VSS VDD VDD start sky130_fd_sc_hd__and2_2
 
 * delay line from the rising edge
-xdelay1 start VSS VSS VDD VDD delay1 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2 delay1 VSS VSS VDD VDD delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay3 delay2 VSS VSS VDD VDD delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay4 delay3 VSS VSS VDD VDD delay4 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay5 delay4 VSS VSS VDD VDD line_end sky130_fd_sc_hd__dlygate4sd3_1
-xdelay6 delay3 VSS VSS VDD VDD sense_start sky130_fd_sc_hd__dlygate4sd3_1
-xdelay7 line_end VSS VSS VDD VDD delay7 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay8 delay7 VSS VSS VDD VDD bypass_end sky130_fd_sc_hd__dlygate4sd1_1
-xdelay9 bypass_end VSS VSS VDD VDD delay9 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay10 delay9 VSS VSS VDD VDD delay10 sky130_fd_sc_hd__dlygate4sd2_1
-xdelay11 delay10 VSS VSS VDD VDD mask_end sky130_fd_sc_hd__dlygate4sd1_1
+* dlygate4sd3 is left out: its slow stage gets faster at ss and -40 C, so the
+* word line would shrink where the bitline is slowest.
+xdelay1 start VSS VSS VDD VDD delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2 delay1 VSS VSS VDD VDD delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay3 delay2 VSS VSS VDD VDD delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay4 delay3 VSS VSS VDD VDD delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay5 delay4 VSS VSS VDD VDD delay5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay6 delay5 VSS VSS VDD VDD line_end sky130_fd_sc_hd__dlygate4sd1_1
+xdelay7 delay3 VSS VSS VDD VDD delay7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay8 delay7 VSS VSS VDD VDD sense_start sky130_fd_sc_hd__dlygate4sd1_1
+xdelay9 line_end VSS VSS VDD VDD delay9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay10 delay9 VSS VSS VDD VDD bypass_end sky130_fd_sc_hd__dlygate4sd1_1
+xdelay11 bypass_end VSS VSS VDD VDD delay11 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay12 delay11 VSS VSS VDD VDD delay12 sky130_fd_sc_hd__dlygate4sd2_1
+xdelay13 delay12 VSS VSS VDD VDD mask_end sky130_fd_sc_hd__dlygate4sd1_1
 
 * precharge off for the whole access
 xprecharge start VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
