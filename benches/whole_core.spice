@@ -20,9 +20,10 @@ x1 vddc 0 clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6
 * bench clock into the core
 xclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* logic in d_cosim; each port is listed from its highest bit, as rtl/una_bated_cal_cosim.sv names them
-* User data follow the address: word k holds the nibbles k, ~k, k, ~k from the top, so every column
-* stores both values. Every write is a whole word.
+* logic in d_cosim
+* Every port of the cosimulation wrapper is listed from its highest bit. The user data follow the
+* address, so that word k holds the nibbles k, ~k, k, ~k from the top and every column stores both
+* values. Every write is a whole word.
 .model una_bated_cal d_cosim simulation="$ROOT/build/una_bated_cal_cosim.so" delay=300p
 acal [ clk_d urst_n_d uen_d uwe_d ua3_d ua2_d ua1_d ua0_d uclr_d ua3_d ua2_d ua1_d ua0_d ~ua3_d ~ua2_d ~ua1_d
 + ~ua0_d ua3_d ua2_d ua1_d ua0_d ~ua3_d ~ua2_d ~ua1_d ~ua0_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d

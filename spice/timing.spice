@@ -8,8 +8,8 @@
 xstart CLK EN VSS VSS VDD VDD start sky130_fd_sc_hd__and2_2
 
 * delay line from the rising edge
-* dlygate4sd3 is left out: its slow stage gets faster at ss and -40 C, so the
-* word line would shrink where the bitline is slowest.
+* The line uses no dlygate4sd3. Its slow stage gets faster at ss and -40 C,
+* which would shorten the word line where the bitline is slowest.
 xdelay1 start VSS VSS VDD VDD delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2 delay1 VSS VSS VDD VDD delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay3 delay2 VSS VSS VDD VDD delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
