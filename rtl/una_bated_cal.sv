@@ -147,8 +147,8 @@ module una_bated_cal (
                 end
 
                 // Sample the flags of both reads and step the trims. The new codes
-                // settle for a whole cycle before the next clear, so the trim change
-                // is never read as a trip.
+                // have a whole cycle to settle before the next clear, so that the trim
+                // change itself is not read as a trip.
                 READ_WORD1: begin
                     phase <= SAMPLE;
                     cal_en <= 1'b0;

@@ -28,7 +28,7 @@ module una_bated_cal_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
-    // Sensor model: a read at a code below the first clean one trips the sensor
+    // Model each sensor as tripping on a read below its first clean code
     int clean_code [SENSORS];
     time last_trip [SENSORS];
     time last_clear = 0;
@@ -54,7 +54,8 @@ module una_bated_cal_tb;
     assign FP = flag[15:0];
     assign FN = flag[31:16];
 
-    // Access log of the core port during calibration
+    // Check the core port during calibration
+    int checks = 0;
     int failures = 0;
     int accesses;
     int cycles;
@@ -62,6 +63,7 @@ module una_bated_cal_tb;
     logic [63:0] last_tp, last_tn;
 
     task automatic check(input logic ok, input string what);
+        checks++;
         if (!ok) begin
             failures++;
             $display("  FAIL %s", what);
@@ -91,7 +93,7 @@ module una_bated_cal_tb;
         end
     end
 
-    // A clear on the same edge as a trim change could hide the step's glitch
+    // Check that no clear shares an edge with a trim change
     always @(posedge CORE_CLR) begin
         if (counting) begin
             #0.001;
@@ -144,9 +146,10 @@ module una_bated_cal_tb;
         $display("  final code of sensor 0 = %0d, CAL_FAIL = %0d", trim_of(0), CAL_FAIL);
         check(CAL_FAIL == expect_fail, $sformatf("CAL_FAIL is %0d", expect_fail));
 
-        // The closing clear must reach the core
+        // Check the closing clear
         @(negedge CLK);
         #1 check(flag == '0, "flags are clear after calibration");
+        $display("  %0d checks so far, %0d failed", checks, failures);
     endtask
 
     task automatic check_port;
@@ -180,7 +183,7 @@ module una_bated_cal_tb;
         foreach (clean[s]) clean[s] = NEVER;
         run_case("no sensor ever clean", clean);
 
-        // Spread every sensor over its own code, in both orders across the columns
+        // Spread the sensors over every code, rising along the VDD sensors and falling along the GND sensors
         foreach (clean[s]) clean[s] = (s < 16) ? s : 31 - s;
         clean[5] = NEVER;
         run_case("sensors clean from codes 0 to 15 and one never", clean);
@@ -189,7 +192,7 @@ module una_bated_cal_tb;
 
         check_port();
 
-        $display("%0d failures", failures);
+        $display("%0d passed, %0d failed", checks - failures, failures);
         if (failures != 0) $fatal(1, "una_bated_cal test failed");
         $display("una_bated_cal test passed");
         $finish;
