@@ -59,41 +59,40 @@ foreach ramp 100n 100u
   else
     tran 20n 130u
   end
+  echo "startup: ramp $ramp simulated"
   let tail = length(time) - 1
-  let vbn_end = VBN[tail]
-  let vbp_end = VDD[tail] - VBP[tail]
+  let vbn_end = v(VBN)[tail]
+  let vbp_end = v(VDD)[tail] - v(VBP)[tail]
 
   * VBP is a gate voltage below VDD, so it settles when VDD - VBP does
-  let error_n = abs(VBN - vbn_end) - 0.01 * vbn_end
-  let error_p = abs(VDD - VBP - vbp_end) - 0.01 * vbp_end
-  let t_vdd = -1
+  let out_n = abs(v(VBN) - vbn_end) gt 0.01 * vbn_end
+  let out_p = abs(v(VDD) - v(VBP) - vbp_end) gt 0.01 * vbp_end
+  let out = (out_n + out_p) gt 0
+  let t_settle = vecmax(time * out)
+
   * At the slow corner the supply ends at 1.62 V, so the count starts within 0.5% of its end.
   let v_reached = 1.62
-  if VDD[tail] * 0.995 < v_reached
-    let v_reached = VDD[tail] * 0.995
+  if v(VDD)[tail] * 0.995 lt v_reached
+    let v_reached = v(VDD)[tail] * 0.995
   end
-  let t_n = -1
-  let t_p = -1
-  meas tran t_vdd when v(VDD)=$&v_reached rise=1
-  meas tran t_n when error_n=0 cross=last
-  meas tran t_p when error_p=0 cross=last
-  if t_vdd < 0 | t_n < 0 | t_p < 0
+  let reached = v(VDD) ge v_reached
+  let t_vdd = vecmin(time + 1 - reached)
+  if t_vdd gt time[tail] | t_settle gt 0.9 * time[tail]
     echo "startup: ramp $ramp gave no settling point"
     let missing = 1
   else
-    let settle = (max(t_n, t_p) - t_vdd) * 1e6
-    if settle < 0
+    let settle = (t_settle - t_vdd) * 1e6
+    if settle lt 0
       let settle = 0
     end
-    echo "startup: ramp $ramp settles $&settle us after VDD reaches 1.62 V"
-    if settle > worst
+    echo "startup: ramp $ramp settles $&settle us after VDD reaches $&v_reached V, VBN $&vbn_end V, VDD - VBP $&vbp_end V"
+    if settle gt worst
       let worst = settle
     end
   end
 end
 
 if missing = 0
-
   echo "settle_us = $&worst"
 end
 .endc

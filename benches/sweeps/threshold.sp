@@ -6,32 +6,34 @@
 vsupply VDD 0 1.8
 vss VSS 0 0
 
-* one bias and one cell of each kind, each rail loaded as in the column
+* one bias and one cell of each kind
 xbias VDD VSS VBN VBP bias
-xsv VDD VDDV VSS VBN T0 T1 T2 T3 CAL MASK FIREP sense_vdd
-xsg VDD GNDV VSS VBP VSS T0 T1 T2 T3 CAL MASK FIREN sense_gnd
-cvddv VDDV VSS 100f
-cgndv GNDV VSS 40f
+xsv VDD VDDV VSS VBN T0 T1 T2 T3 CAL VSS FIREP sense_vdd
+xsg VDD GNDV VSS VBP VSS T0 T1 T2 T3 CAL VSS FIREN sense_gnd
 vt0 T0 VSS 0
 vt1 T1 VSS 0
 vt2 T2 VSS 0
 vt3 T3 VSS 0
 vcal CAL VSS 0
-vmask MASK VSS 0
 
-* current steps that pull VDDV down and push GNDV up, 20 ps edges, held for 3 ns
-ivdd VDDV VSS pwl(0 0 3n 0 3.02n 0 6n 0)
-ignd VDD GNDV pwl(0 0 3n 0 3.02n 0 6n 0)
+* The rails are stepped through 1 kohm into the cells' own rail capacitance (16 cells,
+* n-well and wire), with 100 ps edges at 3 ns, and held for 3 ns.
+cvddv VDDV VSS 95f
+cgndv GNDV VSS 40f
+vvddv vddv_src VSS pwl(0 1.8 3n 1.8 3.1n 1.8 6n 1.8)
+rvddv vddv_src VDDV 1k
+vgndv gndv_src VSS pwl(0 0 3n 0 3.1n 0 6n 0)
+rgndv gndv_src GNDV 1k
 
 .control
 set num_threads=1
-save VDDV GNDV FIREP FIREN
+save FIREP FIREN
 echo "code  guard  vdd_mv  gnd_mv"
 foreach guard 0 1
   let level = $guard * 1.8
   alter vcal dc = $&level
   let code = 0
-  while code < 16
+  while code lt 16
     let b0 = code - 2 * floor(code / 2)
     let b1 = floor(code / 2) - 2 * floor(code / 4)
     let b2 = floor(code / 4) - 2 * floor(code / 8)
@@ -45,44 +47,51 @@ foreach guard 0 1
     let level = b3 * 1.8
     alter vt3 dc = $&level
 
-    * bisect the step current of each rail; a cell that trips at rest reads 0 mV
-    let result = vector(2)
-    let side = 0
-    while side < 2
-      let low = 0
-      let high = 200e-6
-      let step = 0
-      while step < 9
-        let current = (low + high) / 2
-        if side = 0
-          alter @ivdd[pwl] = [ 0 0 3n 0 3.02n $&current 6n $&current ]
-          alter @ignd[pwl] = [ 0 0 6n 0 ]
-        else
-          alter @ivdd[pwl] = [ 0 0 6n 0 ]
-          alter @ignd[pwl] = [ 0 0 3n 0 3.02n $&current 6n $&current ]
-        end
-        tran 10p 6n
-        if side = 0
-          let fired = vecmax(v(FIREP)) > 0.9
-          let rail = (v(VDDV)[0] - v(VDDV)[length(time)-1]) * 1000
-        else
-          let fired = vecmax(v(FIREN)) > 0.9
-          let rail = (v(GNDV)[length(time)-1] - v(GNDV)[0]) * 1000
-        end
-        if fired
-          let high = current
-          let result[side] = rail
-        else
-          let low = current
-        end
-        let step = step + 1
+    * Bisect both steps at once, 8 halvings of 0 to 150 mV. A cell that fires before its
+    * step trips at rest and reads 0 mV.
+    let low_p = 0
+    let high_p = 0.15
+    let low_n = 0
+    let high_n = 0.15
+    let rest_p = 0
+    let rest_n = 0
+    let step = 0
+    while step lt 8
+      let dv_p = (low_p + high_p) / 2
+      let dv_n = (low_n + high_n) / 2
+      let level = 1.8 - dv_p
+      alter @vvddv[pwl] = [ 0 1.8 3n 1.8 3.1n $&level 6n $&level ]
+      alter @vgndv[pwl] = [ 0 0 3n 0 3.1n $&dv_n 6n $&dv_n ]
+      tran 20p 6n
+      let fire_p = vecmax(v(FIREP)) gt 0.9
+      let fire_n = vecmax(v(FIREN)) gt 0.9
+      if v(FIREP)[0] gt 0.9
+        let rest_p = 1
       end
-      if high > 199e-6
-        let result[side] = -1
+      if v(FIREN)[0] gt 0.9
+        let rest_n = 1
       end
-      let side = side + 1
+      if fire_p
+        let high_p = dv_p
+      else
+        let low_p = dv_p
+      end
+      if fire_n
+        let high_n = dv_n
+      else
+        let low_n = dv_n
+      end
+      let step = step + 1
     end
-    echo "$&code  $guard  $&result[0]  $&result[1]"
+    let mv_p = high_p * 1000
+    let mv_n = high_n * 1000
+    if rest_p
+      let mv_p = 0
+    end
+    if rest_n
+      let mv_n = 0
+    end
+    echo "$&code  $guard  $&mv_p  $&mv_n"
     let code = code + 1
   end
 end
