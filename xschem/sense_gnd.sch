@@ -268,7 +268,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 900 0 0 {name=MDG
 W=0.42
 L=0.5
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -278,7 +278,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {guard: 4 more detector units under CAL} 600 840 0 0 0.2 0.2 {}
+T {guard: one more detector unit under CAL} 600 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 870 0 1 {name=l55 lab=dg}
 C {lab_pin.sym} 540 900 0 0 {name=l56 lab=g}
 C {lab_pin.sym} 580 930 0 1 {name=l57 lab=VSS}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 540 1100 0 0 {name=l60 lab=CAL}
 C {lab_pin.sym} 580 1130 0 1 {name=l61 lab=dg}
 C {lab_pin.sym} 580 1100 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -300 0 0 {name=ML
-W=0.5
+W=1.1
 L=1
 nf=1
 mult=1
@@ -316,7 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {load: one unit} 1060 -360 0 0 0.2 0.2 {}
+T {load: 2.2 units, so codes 0 to 3 trip at rest} 1060 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -330 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1000 -300 0 0 {name=l64 lab=VBP}
 C {lab_pin.sym} 1040 -270 0 1 {name=l65 lab=det}
@@ -438,7 +438,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1020 1100 0 0 {name=MI1N
 W=0.5
 L=1
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -448,14 +448,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one unit of sink} 1060 1040 0 0 0.2 0.2 {}
+T {two units of sink} 1060 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1070 0 1 {name=l91 lab=o}
 C {lab_pin.sym} 1000 1100 0 0 {name=l92 lab=nb}
 C {lab_pin.sym} 1040 1130 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 1040 1100 0 1 {name=l94 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -300 0 0 {name=MI2P
 W=0.42
-L=0.15
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,14 +467,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {buffer} 1520 -360 0 0 0.2 0.2 {}
+T {buffer, long to limit the crowbar while o settles} 1520 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -330 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1460 -300 0 0 {name=l96 lab=o}
 C {lab_pin.sym} 1500 -270 0 1 {name=l97 lab=ob}
 C {lab_pin.sym} 1500 -300 0 1 {name=l98 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -100 0 0 {name=MI2N
 W=0.42
-L=0.15
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -47,16 +47,16 @@ foreach guard 0 1
     let level = b3 * 1.8
     alter vt3 dc = $&level
 
-    * Bisect both steps at once, 8 halvings of 0 to 150 mV. A cell that fires before its
-    * step trips at rest and reads 0 mV.
+    * Bisect both steps at once, 9 halvings of 0 to 300 mV. A cell that fires before its
+    * step trips at rest and reads 0 mV, one that never fires reads 300 mV.
     let low_p = 0
-    let high_p = 0.15
+    let high_p = 0.3
     let low_n = 0
-    let high_n = 0.15
+    let high_n = 0.3
     let rest_p = 0
     let rest_n = 0
     let step = 0
-    while step lt 8
+    while step lt 9
       let dv_p = (low_p + high_p) / 2
       let dv_n = (low_n + high_n) / 2
       let level = 1.8 - dv_p
