@@ -75,15 +75,15 @@ C {lab_pin.sym} 120 70 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 80 100 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 120 130 0 1 {name=l11 lab=vrep}
 C {lab_pin.sym} 120 100 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CR model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
-T {100 fF: replica rail with the column rail's time constant} 140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CR model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+T {80 fF: with CA and the bias of a, the replica carries the rail's time constant} 140 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 270 0 1 {name=l13 lab=vrep}
 C {lab_pin.sym} 100 330 0 1 {name=l14 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {200 fF: s follows 90% of a fast drop of VDDV} 140 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 470 0 1 {name=l15 lab=VDDV}
 C {lab_pin.sym} 100 530 0 1 {name=l16 lab=s}
-C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=CA
+C {sky130_fd_pr/pfet_01v8.sym} 100 700 0 0 {name=CA
 W=3.4
 L=3.4
 nf=1
@@ -94,14 +94,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-T {100 fF MOS capacitor: a follows the replica, so supply ripple moves a and s alike} 140 640 0 0 0.2 0.2 {}
+T {100 fF accumulation capacitor, well on a: a follows the replica, so ripple moves a and s alike} 140 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 670 0 1 {name=l17 lab=a}
 C {lab_pin.sym} 80 700 0 0 {name=l18 lab=vrep}
 C {lab_pin.sym} 120 730 0 1 {name=l19 lab=a}
-C {lab_pin.sym} 120 700 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 120 700 0 1 {name=l20 lab=a}
 C {sky130_fd_pr/pfet_01v8.sym} 100 900 0 0 {name=MPA
 W=0.42
 L=1
