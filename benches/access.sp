@@ -104,297 +104,10 @@ xload_flag15 flag15 0 0 vdd vdd flag15_pin sky130_fd_sc_hd__buf_1
 
 * initial data
 * Word 15 starts at 1 so that the first write flips it.
-.ic v(x1.xcol0.xcc.xcell0.q)=0 v(x1.xcol0.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell1.q)={vdd} v(x1.xcol0.xcc.xcell1.qb)=0
-.ic v(x1.xcol0.xcc.xcell2.q)=0 v(x1.xcol0.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell3.q)={vdd} v(x1.xcol0.xcc.xcell3.qb)=0
-.ic v(x1.xcol0.xcc.xcell4.q)=0 v(x1.xcol0.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell5.q)={vdd} v(x1.xcol0.xcc.xcell5.qb)=0
-.ic v(x1.xcol0.xcc.xcell6.q)=0 v(x1.xcol0.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell7.q)={vdd} v(x1.xcol0.xcc.xcell7.qb)=0
-.ic v(x1.xcol0.xcc.xcell8.q)=0 v(x1.xcol0.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell9.q)={vdd} v(x1.xcol0.xcc.xcell9.qb)=0
-.ic v(x1.xcol0.xcc.xcell10.q)=0 v(x1.xcol0.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell11.q)={vdd} v(x1.xcol0.xcc.xcell11.qb)=0
-.ic v(x1.xcol0.xcc.xcell12.q)=0 v(x1.xcol0.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell13.q)={vdd} v(x1.xcol0.xcc.xcell13.qb)=0
-.ic v(x1.xcol0.xcc.xcell14.q)=0 v(x1.xcol0.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol0.xcc.xcell15.q)={vdd} v(x1.xcol0.xcc.xcell15.qb)=0
-.ic v(x1.xcol1.xcc.xcell0.q)=0 v(x1.xcol1.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell1.q)={vdd} v(x1.xcol1.xcc.xcell1.qb)=0
-.ic v(x1.xcol1.xcc.xcell2.q)=0 v(x1.xcol1.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell3.q)={vdd} v(x1.xcol1.xcc.xcell3.qb)=0
-.ic v(x1.xcol1.xcc.xcell4.q)=0 v(x1.xcol1.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell5.q)={vdd} v(x1.xcol1.xcc.xcell5.qb)=0
-.ic v(x1.xcol1.xcc.xcell6.q)=0 v(x1.xcol1.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell7.q)={vdd} v(x1.xcol1.xcc.xcell7.qb)=0
-.ic v(x1.xcol1.xcc.xcell8.q)=0 v(x1.xcol1.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell9.q)={vdd} v(x1.xcol1.xcc.xcell9.qb)=0
-.ic v(x1.xcol1.xcc.xcell10.q)=0 v(x1.xcol1.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell11.q)={vdd} v(x1.xcol1.xcc.xcell11.qb)=0
-.ic v(x1.xcol1.xcc.xcell12.q)=0 v(x1.xcol1.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell13.q)={vdd} v(x1.xcol1.xcc.xcell13.qb)=0
-.ic v(x1.xcol1.xcc.xcell14.q)=0 v(x1.xcol1.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol1.xcc.xcell15.q)={vdd} v(x1.xcol1.xcc.xcell15.qb)=0
-.ic v(x1.xcol2.xcc.xcell0.q)=0 v(x1.xcol2.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell1.q)={vdd} v(x1.xcol2.xcc.xcell1.qb)=0
-.ic v(x1.xcol2.xcc.xcell2.q)=0 v(x1.xcol2.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell3.q)={vdd} v(x1.xcol2.xcc.xcell3.qb)=0
-.ic v(x1.xcol2.xcc.xcell4.q)=0 v(x1.xcol2.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell5.q)={vdd} v(x1.xcol2.xcc.xcell5.qb)=0
-.ic v(x1.xcol2.xcc.xcell6.q)=0 v(x1.xcol2.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell7.q)={vdd} v(x1.xcol2.xcc.xcell7.qb)=0
-.ic v(x1.xcol2.xcc.xcell8.q)=0 v(x1.xcol2.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell9.q)={vdd} v(x1.xcol2.xcc.xcell9.qb)=0
-.ic v(x1.xcol2.xcc.xcell10.q)=0 v(x1.xcol2.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell11.q)={vdd} v(x1.xcol2.xcc.xcell11.qb)=0
-.ic v(x1.xcol2.xcc.xcell12.q)=0 v(x1.xcol2.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell13.q)={vdd} v(x1.xcol2.xcc.xcell13.qb)=0
-.ic v(x1.xcol2.xcc.xcell14.q)=0 v(x1.xcol2.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol2.xcc.xcell15.q)={vdd} v(x1.xcol2.xcc.xcell15.qb)=0
-.ic v(x1.xcol3.xcc.xcell0.q)=0 v(x1.xcol3.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell1.q)={vdd} v(x1.xcol3.xcc.xcell1.qb)=0
-.ic v(x1.xcol3.xcc.xcell2.q)=0 v(x1.xcol3.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell3.q)={vdd} v(x1.xcol3.xcc.xcell3.qb)=0
-.ic v(x1.xcol3.xcc.xcell4.q)=0 v(x1.xcol3.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell5.q)={vdd} v(x1.xcol3.xcc.xcell5.qb)=0
-.ic v(x1.xcol3.xcc.xcell6.q)=0 v(x1.xcol3.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell7.q)={vdd} v(x1.xcol3.xcc.xcell7.qb)=0
-.ic v(x1.xcol3.xcc.xcell8.q)=0 v(x1.xcol3.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell9.q)={vdd} v(x1.xcol3.xcc.xcell9.qb)=0
-.ic v(x1.xcol3.xcc.xcell10.q)=0 v(x1.xcol3.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell11.q)={vdd} v(x1.xcol3.xcc.xcell11.qb)=0
-.ic v(x1.xcol3.xcc.xcell12.q)=0 v(x1.xcol3.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell13.q)={vdd} v(x1.xcol3.xcc.xcell13.qb)=0
-.ic v(x1.xcol3.xcc.xcell14.q)=0 v(x1.xcol3.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol3.xcc.xcell15.q)={vdd} v(x1.xcol3.xcc.xcell15.qb)=0
-.ic v(x1.xcol4.xcc.xcell0.q)=0 v(x1.xcol4.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell1.q)={vdd} v(x1.xcol4.xcc.xcell1.qb)=0
-.ic v(x1.xcol4.xcc.xcell2.q)=0 v(x1.xcol4.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell3.q)={vdd} v(x1.xcol4.xcc.xcell3.qb)=0
-.ic v(x1.xcol4.xcc.xcell4.q)=0 v(x1.xcol4.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell5.q)={vdd} v(x1.xcol4.xcc.xcell5.qb)=0
-.ic v(x1.xcol4.xcc.xcell6.q)=0 v(x1.xcol4.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell7.q)={vdd} v(x1.xcol4.xcc.xcell7.qb)=0
-.ic v(x1.xcol4.xcc.xcell8.q)=0 v(x1.xcol4.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell9.q)={vdd} v(x1.xcol4.xcc.xcell9.qb)=0
-.ic v(x1.xcol4.xcc.xcell10.q)=0 v(x1.xcol4.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell11.q)={vdd} v(x1.xcol4.xcc.xcell11.qb)=0
-.ic v(x1.xcol4.xcc.xcell12.q)=0 v(x1.xcol4.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell13.q)={vdd} v(x1.xcol4.xcc.xcell13.qb)=0
-.ic v(x1.xcol4.xcc.xcell14.q)=0 v(x1.xcol4.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol4.xcc.xcell15.q)={vdd} v(x1.xcol4.xcc.xcell15.qb)=0
-.ic v(x1.xcol5.xcc.xcell0.q)=0 v(x1.xcol5.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell1.q)={vdd} v(x1.xcol5.xcc.xcell1.qb)=0
-.ic v(x1.xcol5.xcc.xcell2.q)=0 v(x1.xcol5.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell3.q)={vdd} v(x1.xcol5.xcc.xcell3.qb)=0
-.ic v(x1.xcol5.xcc.xcell4.q)=0 v(x1.xcol5.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell5.q)={vdd} v(x1.xcol5.xcc.xcell5.qb)=0
-.ic v(x1.xcol5.xcc.xcell6.q)=0 v(x1.xcol5.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell7.q)={vdd} v(x1.xcol5.xcc.xcell7.qb)=0
-.ic v(x1.xcol5.xcc.xcell8.q)=0 v(x1.xcol5.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell9.q)={vdd} v(x1.xcol5.xcc.xcell9.qb)=0
-.ic v(x1.xcol5.xcc.xcell10.q)=0 v(x1.xcol5.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell11.q)={vdd} v(x1.xcol5.xcc.xcell11.qb)=0
-.ic v(x1.xcol5.xcc.xcell12.q)=0 v(x1.xcol5.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell13.q)={vdd} v(x1.xcol5.xcc.xcell13.qb)=0
-.ic v(x1.xcol5.xcc.xcell14.q)=0 v(x1.xcol5.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol5.xcc.xcell15.q)={vdd} v(x1.xcol5.xcc.xcell15.qb)=0
-.ic v(x1.xcol6.xcc.xcell0.q)=0 v(x1.xcol6.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell1.q)={vdd} v(x1.xcol6.xcc.xcell1.qb)=0
-.ic v(x1.xcol6.xcc.xcell2.q)=0 v(x1.xcol6.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell3.q)={vdd} v(x1.xcol6.xcc.xcell3.qb)=0
-.ic v(x1.xcol6.xcc.xcell4.q)=0 v(x1.xcol6.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell5.q)={vdd} v(x1.xcol6.xcc.xcell5.qb)=0
-.ic v(x1.xcol6.xcc.xcell6.q)=0 v(x1.xcol6.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell7.q)={vdd} v(x1.xcol6.xcc.xcell7.qb)=0
-.ic v(x1.xcol6.xcc.xcell8.q)=0 v(x1.xcol6.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell9.q)={vdd} v(x1.xcol6.xcc.xcell9.qb)=0
-.ic v(x1.xcol6.xcc.xcell10.q)=0 v(x1.xcol6.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell11.q)={vdd} v(x1.xcol6.xcc.xcell11.qb)=0
-.ic v(x1.xcol6.xcc.xcell12.q)=0 v(x1.xcol6.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell13.q)={vdd} v(x1.xcol6.xcc.xcell13.qb)=0
-.ic v(x1.xcol6.xcc.xcell14.q)=0 v(x1.xcol6.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol6.xcc.xcell15.q)={vdd} v(x1.xcol6.xcc.xcell15.qb)=0
-.ic v(x1.xcol7.xcc.xcell0.q)=0 v(x1.xcol7.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell1.q)={vdd} v(x1.xcol7.xcc.xcell1.qb)=0
-.ic v(x1.xcol7.xcc.xcell2.q)=0 v(x1.xcol7.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell3.q)={vdd} v(x1.xcol7.xcc.xcell3.qb)=0
-.ic v(x1.xcol7.xcc.xcell4.q)=0 v(x1.xcol7.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell5.q)={vdd} v(x1.xcol7.xcc.xcell5.qb)=0
-.ic v(x1.xcol7.xcc.xcell6.q)=0 v(x1.xcol7.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell7.q)={vdd} v(x1.xcol7.xcc.xcell7.qb)=0
-.ic v(x1.xcol7.xcc.xcell8.q)=0 v(x1.xcol7.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell9.q)={vdd} v(x1.xcol7.xcc.xcell9.qb)=0
-.ic v(x1.xcol7.xcc.xcell10.q)=0 v(x1.xcol7.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell11.q)={vdd} v(x1.xcol7.xcc.xcell11.qb)=0
-.ic v(x1.xcol7.xcc.xcell12.q)=0 v(x1.xcol7.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell13.q)={vdd} v(x1.xcol7.xcc.xcell13.qb)=0
-.ic v(x1.xcol7.xcc.xcell14.q)=0 v(x1.xcol7.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol7.xcc.xcell15.q)={vdd} v(x1.xcol7.xcc.xcell15.qb)=0
-.ic v(x1.xcol8.xcc.xcell0.q)=0 v(x1.xcol8.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell1.q)={vdd} v(x1.xcol8.xcc.xcell1.qb)=0
-.ic v(x1.xcol8.xcc.xcell2.q)=0 v(x1.xcol8.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell3.q)={vdd} v(x1.xcol8.xcc.xcell3.qb)=0
-.ic v(x1.xcol8.xcc.xcell4.q)=0 v(x1.xcol8.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell5.q)={vdd} v(x1.xcol8.xcc.xcell5.qb)=0
-.ic v(x1.xcol8.xcc.xcell6.q)=0 v(x1.xcol8.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell7.q)={vdd} v(x1.xcol8.xcc.xcell7.qb)=0
-.ic v(x1.xcol8.xcc.xcell8.q)=0 v(x1.xcol8.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell9.q)={vdd} v(x1.xcol8.xcc.xcell9.qb)=0
-.ic v(x1.xcol8.xcc.xcell10.q)=0 v(x1.xcol8.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell11.q)={vdd} v(x1.xcol8.xcc.xcell11.qb)=0
-.ic v(x1.xcol8.xcc.xcell12.q)=0 v(x1.xcol8.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell13.q)={vdd} v(x1.xcol8.xcc.xcell13.qb)=0
-.ic v(x1.xcol8.xcc.xcell14.q)=0 v(x1.xcol8.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol8.xcc.xcell15.q)={vdd} v(x1.xcol8.xcc.xcell15.qb)=0
-.ic v(x1.xcol9.xcc.xcell0.q)=0 v(x1.xcol9.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell1.q)={vdd} v(x1.xcol9.xcc.xcell1.qb)=0
-.ic v(x1.xcol9.xcc.xcell2.q)=0 v(x1.xcol9.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell3.q)={vdd} v(x1.xcol9.xcc.xcell3.qb)=0
-.ic v(x1.xcol9.xcc.xcell4.q)=0 v(x1.xcol9.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell5.q)={vdd} v(x1.xcol9.xcc.xcell5.qb)=0
-.ic v(x1.xcol9.xcc.xcell6.q)=0 v(x1.xcol9.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell7.q)={vdd} v(x1.xcol9.xcc.xcell7.qb)=0
-.ic v(x1.xcol9.xcc.xcell8.q)=0 v(x1.xcol9.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell9.q)={vdd} v(x1.xcol9.xcc.xcell9.qb)=0
-.ic v(x1.xcol9.xcc.xcell10.q)=0 v(x1.xcol9.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell11.q)={vdd} v(x1.xcol9.xcc.xcell11.qb)=0
-.ic v(x1.xcol9.xcc.xcell12.q)=0 v(x1.xcol9.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell13.q)={vdd} v(x1.xcol9.xcc.xcell13.qb)=0
-.ic v(x1.xcol9.xcc.xcell14.q)=0 v(x1.xcol9.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol9.xcc.xcell15.q)={vdd} v(x1.xcol9.xcc.xcell15.qb)=0
-.ic v(x1.xcol10.xcc.xcell0.q)=0 v(x1.xcol10.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell1.q)={vdd} v(x1.xcol10.xcc.xcell1.qb)=0
-.ic v(x1.xcol10.xcc.xcell2.q)=0 v(x1.xcol10.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell3.q)={vdd} v(x1.xcol10.xcc.xcell3.qb)=0
-.ic v(x1.xcol10.xcc.xcell4.q)=0 v(x1.xcol10.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell5.q)={vdd} v(x1.xcol10.xcc.xcell5.qb)=0
-.ic v(x1.xcol10.xcc.xcell6.q)=0 v(x1.xcol10.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell7.q)={vdd} v(x1.xcol10.xcc.xcell7.qb)=0
-.ic v(x1.xcol10.xcc.xcell8.q)=0 v(x1.xcol10.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell9.q)={vdd} v(x1.xcol10.xcc.xcell9.qb)=0
-.ic v(x1.xcol10.xcc.xcell10.q)=0 v(x1.xcol10.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell11.q)={vdd} v(x1.xcol10.xcc.xcell11.qb)=0
-.ic v(x1.xcol10.xcc.xcell12.q)=0 v(x1.xcol10.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell13.q)={vdd} v(x1.xcol10.xcc.xcell13.qb)=0
-.ic v(x1.xcol10.xcc.xcell14.q)=0 v(x1.xcol10.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol10.xcc.xcell15.q)={vdd} v(x1.xcol10.xcc.xcell15.qb)=0
-.ic v(x1.xcol11.xcc.xcell0.q)=0 v(x1.xcol11.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell1.q)={vdd} v(x1.xcol11.xcc.xcell1.qb)=0
-.ic v(x1.xcol11.xcc.xcell2.q)=0 v(x1.xcol11.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell3.q)={vdd} v(x1.xcol11.xcc.xcell3.qb)=0
-.ic v(x1.xcol11.xcc.xcell4.q)=0 v(x1.xcol11.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell5.q)={vdd} v(x1.xcol11.xcc.xcell5.qb)=0
-.ic v(x1.xcol11.xcc.xcell6.q)=0 v(x1.xcol11.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell7.q)={vdd} v(x1.xcol11.xcc.xcell7.qb)=0
-.ic v(x1.xcol11.xcc.xcell8.q)=0 v(x1.xcol11.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell9.q)={vdd} v(x1.xcol11.xcc.xcell9.qb)=0
-.ic v(x1.xcol11.xcc.xcell10.q)=0 v(x1.xcol11.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell11.q)={vdd} v(x1.xcol11.xcc.xcell11.qb)=0
-.ic v(x1.xcol11.xcc.xcell12.q)=0 v(x1.xcol11.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell13.q)={vdd} v(x1.xcol11.xcc.xcell13.qb)=0
-.ic v(x1.xcol11.xcc.xcell14.q)=0 v(x1.xcol11.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol11.xcc.xcell15.q)={vdd} v(x1.xcol11.xcc.xcell15.qb)=0
-.ic v(x1.xcol12.xcc.xcell0.q)=0 v(x1.xcol12.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell1.q)={vdd} v(x1.xcol12.xcc.xcell1.qb)=0
-.ic v(x1.xcol12.xcc.xcell2.q)=0 v(x1.xcol12.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell3.q)={vdd} v(x1.xcol12.xcc.xcell3.qb)=0
-.ic v(x1.xcol12.xcc.xcell4.q)=0 v(x1.xcol12.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell5.q)={vdd} v(x1.xcol12.xcc.xcell5.qb)=0
-.ic v(x1.xcol12.xcc.xcell6.q)=0 v(x1.xcol12.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell7.q)={vdd} v(x1.xcol12.xcc.xcell7.qb)=0
-.ic v(x1.xcol12.xcc.xcell8.q)=0 v(x1.xcol12.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell9.q)={vdd} v(x1.xcol12.xcc.xcell9.qb)=0
-.ic v(x1.xcol12.xcc.xcell10.q)=0 v(x1.xcol12.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell11.q)={vdd} v(x1.xcol12.xcc.xcell11.qb)=0
-.ic v(x1.xcol12.xcc.xcell12.q)=0 v(x1.xcol12.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell13.q)={vdd} v(x1.xcol12.xcc.xcell13.qb)=0
-.ic v(x1.xcol12.xcc.xcell14.q)=0 v(x1.xcol12.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol12.xcc.xcell15.q)={vdd} v(x1.xcol12.xcc.xcell15.qb)=0
-.ic v(x1.xcol13.xcc.xcell0.q)=0 v(x1.xcol13.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell1.q)={vdd} v(x1.xcol13.xcc.xcell1.qb)=0
-.ic v(x1.xcol13.xcc.xcell2.q)=0 v(x1.xcol13.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell3.q)={vdd} v(x1.xcol13.xcc.xcell3.qb)=0
-.ic v(x1.xcol13.xcc.xcell4.q)=0 v(x1.xcol13.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell5.q)={vdd} v(x1.xcol13.xcc.xcell5.qb)=0
-.ic v(x1.xcol13.xcc.xcell6.q)=0 v(x1.xcol13.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell7.q)={vdd} v(x1.xcol13.xcc.xcell7.qb)=0
-.ic v(x1.xcol13.xcc.xcell8.q)=0 v(x1.xcol13.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell9.q)={vdd} v(x1.xcol13.xcc.xcell9.qb)=0
-.ic v(x1.xcol13.xcc.xcell10.q)=0 v(x1.xcol13.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell11.q)={vdd} v(x1.xcol13.xcc.xcell11.qb)=0
-.ic v(x1.xcol13.xcc.xcell12.q)=0 v(x1.xcol13.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell13.q)={vdd} v(x1.xcol13.xcc.xcell13.qb)=0
-.ic v(x1.xcol13.xcc.xcell14.q)=0 v(x1.xcol13.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol13.xcc.xcell15.q)={vdd} v(x1.xcol13.xcc.xcell15.qb)=0
-.ic v(x1.xcol14.xcc.xcell0.q)=0 v(x1.xcol14.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell1.q)={vdd} v(x1.xcol14.xcc.xcell1.qb)=0
-.ic v(x1.xcol14.xcc.xcell2.q)=0 v(x1.xcol14.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell3.q)={vdd} v(x1.xcol14.xcc.xcell3.qb)=0
-.ic v(x1.xcol14.xcc.xcell4.q)=0 v(x1.xcol14.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell5.q)={vdd} v(x1.xcol14.xcc.xcell5.qb)=0
-.ic v(x1.xcol14.xcc.xcell6.q)=0 v(x1.xcol14.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell7.q)={vdd} v(x1.xcol14.xcc.xcell7.qb)=0
-.ic v(x1.xcol14.xcc.xcell8.q)=0 v(x1.xcol14.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell9.q)={vdd} v(x1.xcol14.xcc.xcell9.qb)=0
-.ic v(x1.xcol14.xcc.xcell10.q)=0 v(x1.xcol14.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell11.q)={vdd} v(x1.xcol14.xcc.xcell11.qb)=0
-.ic v(x1.xcol14.xcc.xcell12.q)=0 v(x1.xcol14.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell13.q)={vdd} v(x1.xcol14.xcc.xcell13.qb)=0
-.ic v(x1.xcol14.xcc.xcell14.q)=0 v(x1.xcol14.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol14.xcc.xcell15.q)={vdd} v(x1.xcol14.xcc.xcell15.qb)=0
-.ic v(x1.xcol15.xcc.xcell0.q)=0 v(x1.xcol15.xcc.xcell0.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell1.q)={vdd} v(x1.xcol15.xcc.xcell1.qb)=0
-.ic v(x1.xcol15.xcc.xcell2.q)=0 v(x1.xcol15.xcc.xcell2.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell3.q)={vdd} v(x1.xcol15.xcc.xcell3.qb)=0
-.ic v(x1.xcol15.xcc.xcell4.q)=0 v(x1.xcol15.xcc.xcell4.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell5.q)={vdd} v(x1.xcol15.xcc.xcell5.qb)=0
-.ic v(x1.xcol15.xcc.xcell6.q)=0 v(x1.xcol15.xcc.xcell6.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell7.q)={vdd} v(x1.xcol15.xcc.xcell7.qb)=0
-.ic v(x1.xcol15.xcc.xcell8.q)=0 v(x1.xcol15.xcc.xcell8.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell9.q)={vdd} v(x1.xcol15.xcc.xcell9.qb)=0
-.ic v(x1.xcol15.xcc.xcell10.q)=0 v(x1.xcol15.xcc.xcell10.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell11.q)={vdd} v(x1.xcol15.xcc.xcell11.qb)=0
-.ic v(x1.xcol15.xcc.xcell12.q)=0 v(x1.xcol15.xcc.xcell12.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell13.q)={vdd} v(x1.xcol15.xcc.xcell13.qb)=0
-.ic v(x1.xcol15.xcc.xcell14.q)=0 v(x1.xcol15.xcc.xcell14.qb)={vdd}
-.ic v(x1.xcol15.xcc.xcell15.q)={vdd} v(x1.xcol15.xcc.xcell15.qb)=0
+.include core_start_rows.spice
 * Each sense output starts at 1 so that the first read moves Q.
-.ic v(x1.xcol0.xsa.qi)={vdd} v(x1.xcol0.xsa.qn)=0
-.ic v(x1.xcol1.xsa.qi)={vdd} v(x1.xcol1.xsa.qn)=0
-.ic v(x1.xcol2.xsa.qi)={vdd} v(x1.xcol2.xsa.qn)=0
-.ic v(x1.xcol3.xsa.qi)={vdd} v(x1.xcol3.xsa.qn)=0
-.ic v(x1.xcol4.xsa.qi)={vdd} v(x1.xcol4.xsa.qn)=0
-.ic v(x1.xcol5.xsa.qi)={vdd} v(x1.xcol5.xsa.qn)=0
-.ic v(x1.xcol6.xsa.qi)={vdd} v(x1.xcol6.xsa.qn)=0
-.ic v(x1.xcol7.xsa.qi)={vdd} v(x1.xcol7.xsa.qn)=0
-.ic v(x1.xcol8.xsa.qi)={vdd} v(x1.xcol8.xsa.qn)=0
-.ic v(x1.xcol9.xsa.qi)={vdd} v(x1.xcol9.xsa.qn)=0
-.ic v(x1.xcol10.xsa.qi)={vdd} v(x1.xcol10.xsa.qn)=0
-.ic v(x1.xcol11.xsa.qi)={vdd} v(x1.xcol11.xsa.qn)=0
-.ic v(x1.xcol12.xsa.qi)={vdd} v(x1.xcol12.xsa.qn)=0
-.ic v(x1.xcol13.xsa.qi)={vdd} v(x1.xcol13.xsa.qn)=0
-.ic v(x1.xcol14.xsa.qi)={vdd} v(x1.xcol14.xsa.qn)=0
-.ic v(x1.xcol15.xsa.qi)={vdd} v(x1.xcol15.xsa.qn)=0
 
 * flags start clear
-.ic v(fp0)=0 v(fn0)=0 v(x1.xcol0.xcc.xfl.fpb)={vdd} v(x1.xcol0.xcc.xfl.fnb)={vdd}
-.ic v(fp1)=0 v(fn1)=0 v(x1.xcol1.xcc.xfl.fpb)={vdd} v(x1.xcol1.xcc.xfl.fnb)={vdd}
-.ic v(fp2)=0 v(fn2)=0 v(x1.xcol2.xcc.xfl.fpb)={vdd} v(x1.xcol2.xcc.xfl.fnb)={vdd}
-.ic v(fp3)=0 v(fn3)=0 v(x1.xcol3.xcc.xfl.fpb)={vdd} v(x1.xcol3.xcc.xfl.fnb)={vdd}
-.ic v(fp4)=0 v(fn4)=0 v(x1.xcol4.xcc.xfl.fpb)={vdd} v(x1.xcol4.xcc.xfl.fnb)={vdd}
-.ic v(fp5)=0 v(fn5)=0 v(x1.xcol5.xcc.xfl.fpb)={vdd} v(x1.xcol5.xcc.xfl.fnb)={vdd}
-.ic v(fp6)=0 v(fn6)=0 v(x1.xcol6.xcc.xfl.fpb)={vdd} v(x1.xcol6.xcc.xfl.fnb)={vdd}
-.ic v(fp7)=0 v(fn7)=0 v(x1.xcol7.xcc.xfl.fpb)={vdd} v(x1.xcol7.xcc.xfl.fnb)={vdd}
-.ic v(fp8)=0 v(fn8)=0 v(x1.xcol8.xcc.xfl.fpb)={vdd} v(x1.xcol8.xcc.xfl.fnb)={vdd}
-.ic v(fp9)=0 v(fn9)=0 v(x1.xcol9.xcc.xfl.fpb)={vdd} v(x1.xcol9.xcc.xfl.fnb)={vdd}
-.ic v(fp10)=0 v(fn10)=0 v(x1.xcol10.xcc.xfl.fpb)={vdd} v(x1.xcol10.xcc.xfl.fnb)={vdd}
-.ic v(fp11)=0 v(fn11)=0 v(x1.xcol11.xcc.xfl.fpb)={vdd} v(x1.xcol11.xcc.xfl.fnb)={vdd}
-.ic v(fp12)=0 v(fn12)=0 v(x1.xcol12.xcc.xfl.fpb)={vdd} v(x1.xcol12.xcc.xfl.fnb)={vdd}
-.ic v(fp13)=0 v(fn13)=0 v(x1.xcol13.xcc.xfl.fpb)={vdd} v(x1.xcol13.xcc.xfl.fnb)={vdd}
-.ic v(fp14)=0 v(fn14)=0 v(x1.xcol14.xcc.xfl.fpb)={vdd} v(x1.xcol14.xcc.xfl.fnb)={vdd}
-.ic v(fp15)=0 v(fn15)=0 v(x1.xcol15.xcc.xfl.fpb)={vdd} v(x1.xcol15.xcc.xfl.fnb)={vdd}
 
 .control
 save v(x1.wl15) v(q15) v(x1.sae) v(x1.bl15) v(x1.blb15) v(x1.xcol15.xcc.xcell15.q)

@@ -84,6 +84,12 @@ module una_bated_cal_tb;
         end
     end
 
+    // A user who waits for BUSY low after releasing RST_N must never see it low before the
+    // calibration has ended: BUSY is high at every edge while RST_N is low.
+    always @(posedge CLK) begin
+        if (!RST_N) check(BUSY, "BUSY is high at every clock edge while RST_N is low");
+    end
+
     // Count falling edges from the reset release to BUSY falling
     always @(negedge CLK) begin
         if (counting) begin
@@ -130,6 +136,7 @@ module una_bated_cal_tb;
         join_any
         disable wait_busy;
         counting = 1'b0;
+        check(accesses > 2, "BUSY falls only after the calibration writes and searches");
 
         $display("  cal_cycles = %0d, accesses = %0d", cycles, accesses);
         check(cycles <= CYCLE_LIMIT, $sformatf("calibration ends within %0d cycles", CYCLE_LIMIT));
