@@ -53,29 +53,30 @@ aflag_in [ fp15 fp14 fp13 fp12 fp11 fp10 fp9 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0
 + ] [ fp15_d fp14_d fp13_d fp12_d fp11_d fp10_d fp9_d fp8_d fp7_d fp6_d fp5_d fp4_d fp3_d fp2_d fp1_d fp0_d
 + fn15_d fn14_d fn13_d fn12_d fn11_d fn10_d fn9_d fn8_d fn7_d fn6_d fn5_d fn4_d fn3_d fn2_d fn1_d fn0_d
 + ] to_logic
-acore_out [ en_d we_d a3_d a2_d a1_d a0_d cal_d clr_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
-+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d wm15_d wm14_d wm13_d wm12_d wm11_d wm10_d wm9_d wm8_d
-+ wm7_d wm6_d wm5_d wm4_d wm3_d wm2_d wm1_d wm0_d tp63_d tp62_d tp61_d tp60_d tp59_d tp58_d tp57_d tp56_d
-+ tp55_d tp54_d tp53_d tp52_d tp51_d tp50_d tp49_d tp48_d tp47_d tp46_d tp45_d tp44_d tp43_d tp42_d tp41_d tp40_d
-+ tp39_d tp38_d tp37_d tp36_d tp35_d tp34_d tp33_d tp32_d tp31_d tp30_d tp29_d tp28_d tp27_d tp26_d tp25_d tp24_d
-+ tp23_d tp22_d tp21_d tp20_d tp19_d tp18_d tp17_d tp16_d tp15_d tp14_d tp13_d tp12_d tp11_d tp10_d tp9_d tp8_d
-+ tp7_d tp6_d tp5_d tp4_d tp3_d tp2_d tp1_d tp0_d tn63_d tn62_d tn61_d tn60_d tn59_d tn58_d tn57_d tn56_d
-+ tn55_d tn54_d tn53_d tn52_d tn51_d tn50_d tn49_d tn48_d tn47_d tn46_d tn45_d tn44_d tn43_d tn42_d tn41_d tn40_d
-+ tn39_d tn38_d tn37_d tn36_d tn35_d tn34_d tn33_d tn32_d tn31_d tn30_d tn29_d tn28_d tn27_d tn26_d tn25_d tn24_d
-+ tn23_d tn22_d tn21_d tn20_d tn19_d tn18_d tn17_d tn16_d tn15_d tn14_d tn13_d tn12_d tn11_d tn10_d tn9_d tn8_d
-+ tn7_d tn6_d tn5_d tn4_d tn3_d tn2_d tn1_d tn0_d
-+ ] [ en_l we_l a3_l a2_l a1_l a0_l cal_l clr_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l
-+ d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l wm15_l wm14_l wm13_l wm12_l wm11_l wm10_l wm9_l wm8_l
-+ wm7_l wm6_l wm5_l wm4_l wm3_l wm2_l wm1_l wm0_l tp63_l tp62_l tp61_l tp60_l tp59_l tp58_l tp57_l tp56_l
-+ tp55_l tp54_l tp53_l tp52_l tp51_l tp50_l tp49_l tp48_l tp47_l tp46_l tp45_l tp44_l tp43_l tp42_l tp41_l tp40_l
-+ tp39_l tp38_l tp37_l tp36_l tp35_l tp34_l tp33_l tp32_l tp31_l tp30_l tp29_l tp28_l tp27_l tp26_l tp25_l tp24_l
-+ tp23_l tp22_l tp21_l tp20_l tp19_l tp18_l tp17_l tp16_l tp15_l tp14_l tp13_l tp12_l tp11_l tp10_l tp9_l tp8_l
-+ tp7_l tp6_l tp5_l tp4_l tp3_l tp2_l tp1_l tp0_l tn63_l tn62_l tn61_l tn60_l tn59_l tn58_l tn57_l tn56_l
-+ tn55_l tn54_l tn53_l tn52_l tn51_l tn50_l tn49_l tn48_l tn47_l tn46_l tn45_l tn44_l tn43_l tn42_l tn41_l tn40_l
-+ tn39_l tn38_l tn37_l tn36_l tn35_l tn34_l tn33_l tn32_l tn31_l tn30_l tn29_l tn28_l tn27_l tn26_l tn25_l tn24_l
-+ tn23_l tn22_l tn21_l tn20_l tn19_l tn18_l tn17_l tn16_l tn15_l tn14_l tn13_l tn12_l tn11_l tn10_l tn9_l tn8_l
-+ tn7_l tn6_l tn5_l tn4_l tn3_l tn2_l tn1_l tn0_l
-+ ] from_logic
+* Keep every joined line well under 2 kB: ngspice crashed while reading a deck whose
+* single output bridge, 168 ports on one line, ran to 2.2 kB, at some deck sizes only.
+acore_out0 [ en_d we_d a3_d a2_d a1_d a0_d cal_d clr_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d ]
++ [ en_l we_l a3_l a2_l a1_l a0_l cal_l clr_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l ] from_logic
+acore_out1 [ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d wm15_d wm14_d wm13_d wm12_d wm11_d wm10_d wm9_d wm8_d ]
++ [ d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l wm15_l wm14_l wm13_l wm12_l wm11_l wm10_l wm9_l wm8_l ] from_logic
+acore_out2 [ wm7_d wm6_d wm5_d wm4_d wm3_d wm2_d wm1_d wm0_d tp63_d tp62_d tp61_d tp60_d tp59_d tp58_d tp57_d tp56_d ]
++ [ wm7_l wm6_l wm5_l wm4_l wm3_l wm2_l wm1_l wm0_l tp63_l tp62_l tp61_l tp60_l tp59_l tp58_l tp57_l tp56_l ] from_logic
+acore_out3 [ tp55_d tp54_d tp53_d tp52_d tp51_d tp50_d tp49_d tp48_d tp47_d tp46_d tp45_d tp44_d tp43_d tp42_d tp41_d tp40_d ]
++ [ tp55_l tp54_l tp53_l tp52_l tp51_l tp50_l tp49_l tp48_l tp47_l tp46_l tp45_l tp44_l tp43_l tp42_l tp41_l tp40_l ] from_logic
+acore_out4 [ tp39_d tp38_d tp37_d tp36_d tp35_d tp34_d tp33_d tp32_d tp31_d tp30_d tp29_d tp28_d tp27_d tp26_d tp25_d tp24_d ]
++ [ tp39_l tp38_l tp37_l tp36_l tp35_l tp34_l tp33_l tp32_l tp31_l tp30_l tp29_l tp28_l tp27_l tp26_l tp25_l tp24_l ] from_logic
+acore_out5 [ tp23_d tp22_d tp21_d tp20_d tp19_d tp18_d tp17_d tp16_d tp15_d tp14_d tp13_d tp12_d tp11_d tp10_d tp9_d tp8_d ]
++ [ tp23_l tp22_l tp21_l tp20_l tp19_l tp18_l tp17_l tp16_l tp15_l tp14_l tp13_l tp12_l tp11_l tp10_l tp9_l tp8_l ] from_logic
+acore_out6 [ tp7_d tp6_d tp5_d tp4_d tp3_d tp2_d tp1_d tp0_d tn63_d tn62_d tn61_d tn60_d tn59_d tn58_d tn57_d tn56_d ]
++ [ tp7_l tp6_l tp5_l tp4_l tp3_l tp2_l tp1_l tp0_l tn63_l tn62_l tn61_l tn60_l tn59_l tn58_l tn57_l tn56_l ] from_logic
+acore_out7 [ tn55_d tn54_d tn53_d tn52_d tn51_d tn50_d tn49_d tn48_d tn47_d tn46_d tn45_d tn44_d tn43_d tn42_d tn41_d tn40_d ]
++ [ tn55_l tn54_l tn53_l tn52_l tn51_l tn50_l tn49_l tn48_l tn47_l tn46_l tn45_l tn44_l tn43_l tn42_l tn41_l tn40_l ] from_logic
+acore_out8 [ tn39_d tn38_d tn37_d tn36_d tn35_d tn34_d tn33_d tn32_d tn31_d tn30_d tn29_d tn28_d tn27_d tn26_d tn25_d tn24_d ]
++ [ tn39_l tn38_l tn37_l tn36_l tn35_l tn34_l tn33_l tn32_l tn31_l tn30_l tn29_l tn28_l tn27_l tn26_l tn25_l tn24_l ] from_logic
+acore_out9 [ tn23_d tn22_d tn21_d tn20_d tn19_d tn18_d tn17_d tn16_d tn15_d tn14_d tn13_d tn12_d tn11_d tn10_d tn9_d tn8_d ]
++ [ tn23_l tn22_l tn21_l tn20_l tn19_l tn18_l tn17_l tn16_l tn15_l tn14_l tn13_l tn12_l tn11_l tn10_l tn9_l tn8_l ] from_logic
+acore_out10 [ tn7_d tn6_d tn5_d tn4_d tn3_d tn2_d tn1_d tn0_d ]
++ [ tn7_l tn6_l tn5_l tn4_l tn3_l tn2_l tn1_l tn0_l ] from_logic
 astatus_out [busy_d cal_fail_d] [busy cal_fail] from_logic
 
 * logic outputs into the core, on the bench supply so that the core current stands alone

@@ -1,0 +1,52 @@
+Design notes
+============
+
+These notes keep each design failure met while the first circuit was built, with its cause and its fix. Figures are from the schematic at tt (1.8 V, 25 C) unless a note names another corner, and each names the bench that gave it.
+
+Sensing cells
+-------------
+
+The first sensing cells did not detect
+   The first ``sense_vdd`` and ``sense_gnd`` coupled the rail step onto a ratioed detector node through a capacitor. The upset bench saw no flag at code 15 for 1.1 Qc. The rail recovered through the fast series device (the plan's 0.25 ns time constant) in about 0.13 ns above the threshold, while the detector, at about 0.5 uA, needed close to 1 ns to move its node by the inverter's trip step. The charge it could move in that time was well under 1 fC. The fix was the redesign below.
+
+An AC-coupled node fought its own load
+   A detector node that is both AC-coupled and held by a DC load recovers at the rate of that load, so a threshold set by the load also sets how much of the step is lost before the inverter responds. Faster loads lost the step, slower ones held write tails for tens of ns. The redesign moved the coupling to the detector's source and the trim to its tail.
+
+A PMOS detector had too shallow a slope
+   A PMOS detector gate-driven by VDDV gave about 55 to 66 mV of gate step per e-fold of current in weak inversion, so code 15 needed more than the 100 mV drop that one flip gives. An NMOS driven at its source gives about 31 mV per e-fold at the same current, which the current design uses (``MD``, W 4 L 0.15).
+
+Narrow mirrors did not match
+   Load mirrors of minimum width spread the thresholds of the sensors by more than a trim step in the first mismatch samples. The load and the tail are built from units of W 0.42 to 0.5 and L 0.62 to 9, whose area sets the matching.
+
+Starved stages were too slow
+   Inverters after the detector starved to 100 nA took more than 2 ns to fire. The stage after the detector is a low-threshold PMOS against a sink of two bias units, followed by a long-channel buffer and a minimum inverter. A 1.1 Qc n-drain strike now sets the flag 1.19 ns after it starts (upset bench at tt).
+
+The rail time constant conflicted with ripple
+   A 0.25 ns rail recovers before a 0.5 uA detector responds, while a 1 ns rail passes more than the guard's 30 mV of 200 MHz ripple to the detector. The series devices are now slow (about 30 kohm on the rail), and the detector's gate hangs from a replica rail of the same time constant (``MR`` and an 80 fF MIM capacitor), coupled through an accumulation capacitor. Supply ripple then moves the detector's gate and source alike. With an inversion capacitor a fifth of the replica ripple was lost to the substrate, and the detector still saw 13, 7 and 2 mV pp at 10, 50 and 200 MHz for 100 mV pp on VDD. A write bypass (``MB``, driven by MASK) holds VDDV at VDD while a column is written, so writes do not see the slow rail.
+
+A code that tripped at rest collapsed the detector source
+   At codes that trip at rest the load starved the detector and its source node fell to ground, so a step back to a higher code took microseconds. A clamp device a quarter of the detector's width feeds the tail when that happens, and a code change now settles in tens of ns.
+
+The GND sensor does not see n-drain strikes
+   An n-drain strike on the node holding 1 draws its charge from VDDV through the cell's pull-up, and GNDV moves by about -5 mV (upset bench, ``drop_gnd_mv``). The GND sensor is kept for p-drain strikes and for the read bypass; the VDD sensor covers every upset.
+
+Periphery and array
+-------------------
+
+The sense amplifier offset came from its latch
+   With a latch pair of W 1 um the StrongARM's offset was set by the latch's mismatch rather than the input pair's. The latch pair is now as wide as the input pair, and the two internal nodes drive equal inverter loads so that the state of the output latch adds no offset. The input offset sigma is about 13 mV over 16 mismatch samples at tt.
+
+The read noise margin sweep started metastable
+   A DC sweep of the forcing sources under ngspice's hs compatibility mode started from an operating point with both storage nodes near 0.78 V and gave half curves. The snm bench now starts the column from set states, lets it settle, and ramps each forcing source in a transient. The square is found in Python (``benches/snm_square.py``).
+
+Simulation
+----------
+
+Storage states set by ``.ic`` made the operating point slow
+   With ``.ic`` on 576 storage nodes, the first operating point of a whole-core transient took 8 to 10 minutes of gmin steps. A plain ``op`` took 2 s but left the cells balanced (q and qb near 0.78 V). The whole-core benches now draw 50 uA for 5 ps from each node that must start low (``benches/core_start.py``), so the operating point settles in about 10 s with every cell and latch in its state.
+
+KLU against the default solver
+   The whole-core access run took 11 to 13 minutes with the default sparse solver and 7.5 minutes with KLU, with the same figures. Every bench runs with KLU (``[spice]`` options of the configuration). KLU breaks ``.noise``, which no bench uses yet.
+
+ngspice crashed on a long bridge line
+   Whole-core decks crashed with a segmentation fault or a bus error before the first time step, depending only on the length of the deck: a comment of 15 characters added to the title line was enough. Splitting the one output bridge of the logic (168 ports, a joined line of 2.2 kB) into groups of 16 ports stopped every crash seen, in six variants of the deck that had crashed.
