@@ -12,28 +12,32 @@ vcore vddc 0 {vdd}
 vbench vddb 0 {vdd}
 
 * clock, stopped low by the control section for the standby window
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 200)
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 90)
 
 * reset released at 25 ns, before the first falling edge at 40 ns
 vrst urst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 
-* user port, idle until the control section schedules it after calibration
-ven uen 0 pwl(0 0 1n 0)
-vwe uwe 0 pwl(0 0 1n 0)
-va0 ua0 0 pulse(0 0 1n 100p 100p 19.9n 40n 1)
-va1 ua1 0 pulse(0 0 1n 100p 100p 39.9n 80n 1)
-va2 ua2 0 pulse(0 0 1n 100p 100p 79.9n 160n 1)
-va3 ua3 0 pulse(0 0 1n 100p 100p 159.9n 320n 1)
+* User sequence, launched 0.5 ns after falling edges from base, the 51st falling
+* edge after the reset release and so the latest that BUSY can fall. Writes of
+* words 0 to 15 in cycles 1 to 16, reads in 17 to 32, an upset in idle cycle 34,
+* a clear 30 ns after it, and the clock stopped after cycle 38 for standby.
+.param base=1040n
+.param launch={base + 0.5n}
+.param t_strike={base + 695n}
+ven uen 0 pwl(0 0 {launch + 20n} 0 {launch + 20.1n} {vdd} {launch + 660n} {vdd} {launch + 660.1n} 0)
+vwe uwe 0 pwl(0 0 {launch + 20n} 0 {launch + 20.1n} {vdd} {launch + 340n} {vdd} {launch + 340.1n} 0)
+va0 ua0 0 pulse(0 {vdd} {launch + 40n} 100p 100p 19.9n 40n 16)
+va1 ua1 0 pulse(0 {vdd} {launch + 60n} 100p 100p 39.9n 80n 8)
+va2 ua2 0 pulse(0 {vdd} {launch + 100n} 100p 100p 79.9n 160n 4)
+va3 ua3 0 pulse(0 {vdd} {launch + 180n} 100p 100p 159.9n 320n 2)
 vwm uwm 0 {vdd}
-vclr uclr 0 pwl(0 0 1n 0)
+vclr uclr 0 pwl(0 0 {t_strike + 30n} 0 {t_strike + 30.1n} {vdd} {t_strike + 50n} {vdd} {t_strike + 50.1n} 0)
 
-* upset on the 1 node of word 15, column 15, placed by the control section
-istrike x1.xcol15.xcc.xcell15.q 0 exp(0 0 1n 10p 1n 100p)
+* upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle
+istrike x1.xcol15.xcc.xcell15.q 0 exp(0 0.556m {t_strike} 10p {t_strike} 100p)
 
 .option klu
-* The end time covers the longest calibration (51 cycles, BUSY low by 1060 ns)
-* and the user sequence after it. The run stops earlier once the sequence is done.
-.tran 0.5n 1920n
+.tran 0.5n 1880n
 
 .control
 * Any XSPICE device makes ngspice cut trtol to 1, which more than doubles the
@@ -45,71 +49,33 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 save v(flag8) v(flag9) v(flag10) v(flag11) v(flag12) v(flag13) v(flag14) v(flag15)
 
-* run the calibration until BUSY falls
-echo "running the calibration"
-stop when time gt 100n
+* One transient runs it all. ngspice 45 failed to converge on every resume after
+* a stop in this deck, so the user sequence has a fixed start instead of one
+* taken from BUSY.
+echo "running calibration, writes, reads, the upset and the clear"
 run
-delete all
 let supply = v(uwm)[0]
 let half = supply / 2
 let errors = 0
-stop when v(busy) lt $&half
-resume
-delete all
-let last = length(time) - 1
-let t_busy = time[last]
-let busy_now = v(busy)[last]
-let fail_now = v(cal_fail)[last]
-if busy_now > half
-  echo "calibration not finished"
+let base = 1040e-9
+let t_strike = base + 695e-9
+let t_end = base + 840e-9
+
+* calibration length from the reset release at 25 ns
+meas tran t_busy when v(busy)=$&half fall=1
+meas tran busy_at_base find v(busy) at=$&base
+meas tran fail_at_base find v(cal_fail) at=$&base
+if busy_at_base > half
+  echo "calibration not finished by the 51st falling edge"
   let errors = errors + 1
-  print errors
-  quit
+else
+  let cal_cycles = ceil((t_busy - 25e-9) / 20e-9)
+  print cal_cycles
 end
-let cal_cycles = ceil((t_busy - 25e-9) / 20e-9)
-print cal_cycles
-if fail_now > half
+if fail_at_base > half
   echo "CAL_FAIL is set"
   let errors = errors + 1
 end
-
-* Schedule the user sequence from the falling edge that dropped BUSY. Cycle m
-* is launched 0.5 ns after the falling edge base + 20 ns * m: writes of words
-* 0 to 15 in cycles 1 to 16, reads in 17 to 32, the upset in idle cycle 34,
-* the clear 30 ns after it and the last clock edge in cycle 38.
-let base = 20e-9 * floor(t_busy / 20e-9)
-let launch = base + 0.5e-9
-let t = launch + 20e-9
-let t2 = t + 0.1e-9
-let t3 = launch + 660e-9
-let t4 = t3 + 0.1e-9
-alter @ven[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
-let t3 = launch + 340e-9
-let t4 = t3 + 0.1e-9
-alter @vwe[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
-let t = launch + 40e-9
-alter @va0[pulse] = [ 0 $&supply $&t 100p 100p 19.9n 40n 16 ]
-let t = launch + 60e-9
-alter @va1[pulse] = [ 0 $&supply $&t 100p 100p 39.9n 80n 8 ]
-let t = launch + 100e-9
-alter @va2[pulse] = [ 0 $&supply $&t 100p 100p 79.9n 160n 4 ]
-let t = launch + 180e-9
-alter @va3[pulse] = [ 0 $&supply $&t 100p 100p 159.9n 320n 2 ]
-let t_strike = base + 695e-9
-alter @istrike[exp] = [ 0 0.556m $&t_strike 10p $&t_strike 100p ]
-let t = t_strike + 30e-9
-let t2 = t + 0.1e-9
-let t3 = t + 20e-9
-let t4 = t3 + 0.1e-9
-alter @vclr[pwl] = [ 0 0 $&t 0 $&t2 $&supply $&t3 $&supply $&t4 0 ]
-let pulses = floor((base + 760e-9) / 20e-9 + 0.5)
-alter @vclk[pulse] = [ 0 $&supply 10n 100p 100p 9.9n 20n $&pulses ]
-let t_end = base + 840e-9
-
-* run the user sequence and the standby window
-echo "running writes, reads, the upset and the clear"
-stop when time gt $&t_end
-resume
 
 * check every read against the written word
 echo "checking reads of words 0 to 15"

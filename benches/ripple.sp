@@ -7,10 +7,11 @@ una-bated ripple: calibration, then reads under 100 mV and 200 mV pp supply ripp
 .include ../spice/timing.spice
 .include whole_core.spice
 
-* Every stimulus after calibration follows u, the time in ns since the start
-* node, which the control section sets once BUSY falls.
-vstart start 0 1
-.func since() {(time - v(start)) * 1e9}
+* Every stimulus after calibration follows u, the time in ns since the start,
+* one cycle after the 51st falling edge from the reset release, the latest that
+* BUSY can fall.
+.param start=1060n
+.func since() {(time - start) * 1e9}
 .func ramp(u, a, b) {min(max((u - a) / (b - a), 0), 1)}
 .func gate(u, a, b) {ramp(u, a, a + 0.1) - ramp(u, b, b + 0.1)}
 .func window(u, a, b) {ramp(u, a, a + 20) - ramp(u, b, b + 20)}
@@ -47,16 +48,14 @@ ben uen 0 v = {vdd} * (gate(since(), 20.5, 120.5) + gate(since(), 140.5, 300.5) 
 + + gate(since(), 560.5, 660.5) + gate(since(), 680.5, 840.5) + gate(since(), 860.5, 1020.5))
 bclr uclr 0 v = {vdd} * gate(since(), 510, 530)
 vwe uwe 0 0
-va0 ua0 0 pulse(0 0 1n 100p 100p 19.9n 40n 1)
+va0 ua0 0 pulse(0 {vdd} {start + 40.5n} 100p 100p 19.9n 40n 25)
 va1 ua1 0 0
 va2 ua2 0 0
 va3 ua3 0 0
 vwm uwm 0 {vdd}
 
 .option klu
-* The end time covers the longest calibration (BUSY low by 1060 ns) and both
-* parts after it. The run stops earlier once both parts are done.
-.tran 0.5n 2140n
+.tran 0.5n 2110n
 
 .control
 * Any XSPICE device makes ngspice cut trtol to 1, which more than doubles the
@@ -67,36 +66,25 @@ save v(uwm) v(busy) v(cal_fail)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 save v(flag8) v(flag9) v(flag10) v(flag11) v(flag12) v(flag13) v(flag14) v(flag15)
 
-* run the calibration until BUSY falls
-echo "running the calibration"
-stop when time gt 100n
+* One transient runs it all. ngspice 45 failed to converge on every resume after
+* a stop in this deck, so the reads have a fixed start instead of one taken
+* from BUSY.
+echo "running calibration and the reads under ripple"
 run
-delete all
 let supply = v(uwm)[0]
 let half = supply / 2
-stop when v(busy) lt $&half
-resume
-delete all
-let last = length(time) - 1
-let t_busy = time[last]
-if v(busy)[last] > half
-  echo "calibration not finished"
+let start = 1060e-9
+let base = start - 20e-9
+let t_end = start + 1050e-9
+meas tran busy_at_start find v(busy) at=$&base
+meas tran fail_at_start find v(cal_fail) at=$&base
+if busy_at_start > half
+  echo "calibration not finished by the 51st falling edge"
   quit
 end
-if v(cal_fail)[last] > half
+if fail_at_start > half
   echo "CAL_FAIL is set"
 end
-
-* start both parts one cycle after the falling edge that dropped BUSY
-let base = 20e-9 * floor(t_busy / 20e-9)
-let start = base + 20e-9
-alter vstart = $&start
-let t = start + 40.5e-9
-alter @va0[pulse] = [ 0 $&supply $&t 100p 100p 19.9n 40n 25 ]
-let t_end = start + 1050e-9
-echo "running the reads under ripple"
-stop when time gt $&t_end
-resume
 
 * count flags raised under 100 mV pp
 echo "checking flags under 100 mV pp ripple"

@@ -30,6 +30,102 @@ A code that tripped at rest collapsed the detector source
 The GND sensor does not see n-drain strikes
    An n-drain strike on the node holding 1 draws its charge from VDDV through the cell's pull-up, and GNDV moves by about -5 mV (upset bench, ``drop_gnd_mv``). The GND sensor is kept for p-drain strikes and for the read bypass; the VDD sensor covers every upset.
 
+Thresholds
+----------
+
+The threshold sweep (``make threshold-sweep``, the deck ``benches/sweeps/threshold.sp``, run outside CI) steps each rail of one sensing cell through 1 kohm into its rail capacitance and bisects the smallest step that fires within 3 ns, at every code with the guard off and on. The run below is at tt, 1.8 V and 25 C.
+
+.. list-table:: Step threshold in mV, tt, make threshold-sweep
+   :header-rows: 1
+
+   * - Code
+     - VDD sensor
+     - VDD sensor, guard on
+     - GND sensor
+     - GND sensor, guard on
+   * - 0
+     - trips at rest
+     - trips at rest
+     - trips at rest
+     - trips at rest
+   * - 1
+     - trips at rest
+     - trips at rest
+     - trips at rest
+     - trips at rest
+   * - 2
+     - 16
+     - trips at rest
+     - trips at rest
+     - trips at rest
+   * - 3
+     - 21
+     - trips at rest
+     - trips at rest
+     - trips at rest
+   * - 4
+     - 25
+     - trips at rest
+     - 105
+     - trips at rest
+   * - 5
+     - 28
+     - trips at rest
+     - 166
+     - trips at rest
+   * - 6
+     - 32
+     - trips at rest
+     - 178
+     - trips at rest
+   * - 7
+     - 35
+     - trips at rest
+     - 188
+     - 162
+   * - 8
+     - 39
+     - trips at rest
+     - 194
+     - 174
+   * - 9
+     - 42
+     - trips at rest
+     - 202
+     - 183
+   * - 10
+     - 46
+     - 23
+     - 209
+     - 190
+   * - 11
+     - 49
+     - 30
+     - 216
+     - 198
+   * - 12
+     - 53
+     - 35
+     - 221
+     - 203
+   * - 13
+     - 57
+     - 40
+     - 228
+     - 210
+   * - 14
+     - 63
+     - 46
+     - 233
+     - 215
+   * - 15
+     - 67
+     - 52
+     - 240
+     - 221
+
+At code 15 with the guard off the VDD sensor fires at 67 mV, below the smallest VDDV drop of an upset (115 mV, upset bench at tt), and its steps are 3 to 5 mV above code 2. The guard takes 16 mV off the code 15 threshold, less than the 30 mV the plan asked for, and holds codes 0 to 9 tripped at rest, so calibration ends the VDD sensors at code 10 or above. The GND sensor's thresholds are far higher (105 to 240 mV) and rise in a large step between codes 4 and 5. GNDV rises by 142 mV under a 1.1 Qc p-drain strike and by 232 mV under 1 pC (upset bench at tt), both below its code 15 threshold, so at code 15 the VDD sensor flags every strike and the GND sensor adds nothing. Lower codes found by calibration can still let it fire first.
+
 Periphery and array
 -------------------
 

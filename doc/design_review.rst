@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in the review. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
+The plan of the macro was reviewed twice before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in either review. Rows 1 to 10 come from the first review and rows 11 to 13 from the second. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan of the macro was reviewed before any circuit was designed. The reviewer
    * - 1
      - One flip drops VDDV by only about VDD/16, so 15 trim steps larger than the ripple put code 15 far above the smallest upset drop, while steps small enough for detection left one step of margin below the ripple.
      - serious
-     - Small trim steps with code 15 at most 60% of the smallest drop, a guard leg (CAL) that makes every threshold about 30 mV more sensitive during calibration, and a rail time constant of at most 0.25 ns.
+     - Code 15 below the smallest drop, and a guard (CAL) that cuts the detector load to 0.6 during calibration. The fast rail of the plan was dropped (case 11 below): the rail is slow and the detector compares it with a replica rail.
      - upset bench at code 15: drop_mv beside detect_ns for 1.1 Qc and 1 pC, n and p strikes. ripple bench: reads at four phases against CLK at 10, 50 and 200 MHz, false_flags. Threshold-per-code sweep (make threshold-sweep), table in the design notes.
    * - 2
      - CLR is a level held for a whole cycle, so a strike while it is high sets nothing, or is reset when FIRE falls.
@@ -62,3 +62,18 @@ The plan of the macro was reviewed before any circuit was designed. The reviewer
      - minor
      - The clamp was removed.
      - upset bench: kept_bits, the least number of the other 15 cells of the struck column that keep their data after each strike.
+   * - 11
+     - A 100 mV drop on a rail of 0.25 ns stays above a 60 mV threshold for about 0.13 ns, far less than a detector of about 0.5 uA needs, while a rail slow enough for the detector passes more 200 MHz ripple than the guard.
+     - serious
+     - The rail is slow (a series device of about 30 kohm) and the detector's gate follows a replica rail of the same time constant, so ripple moves gate and source together and an upset's drop lasts a few ns.
+     - upset bench at code 15: detect_ns and drop_mv. ripple bench: false_flags at 100 mV pp, false_flags_200mv.
+   * - 12
+     - Trims are found once at power-up and never checked at another temperature. In weak inversion a threshold set by a current ratio scales with absolute temperature, so codes found hot can sit too close to the read disturbance when cold.
+     - serious
+     - None yet. The drift is not budgeted and no bench calibrates at one temperature and reads at another. The case stands in the pending list.
+     - Not covered yet.
+   * - 13
+     - A BUSY that resets to 0 would read low for the two cycles of the reset synchroniser, so a user who waits for BUSY low could start while calibration has not begun.
+     - serious
+     - BUSY resets to 1 while RST_N is low and stays high until the calibration ends.
+     - Logic quick test: BUSY high at every clock edge while RST_N is low, and BUSY falls only after the calibration writes and search reads.

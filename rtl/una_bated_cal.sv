@@ -92,7 +92,10 @@ module una_bated_cal (
             phase <= WAIT_RESET;
             BUSY <= 1'b1;
             CAL <= 1'b1;
-            code <= {SENSORS{TOP_CODE}};
+            // Trims wait at code 0 through reset and the pattern writes. A GND sensor
+            // took about 100 ns to trip after a step from a quiet code, more than the
+            // 60 ns before the first sample.
+            code <= '0;
             done <= '0;
             failed <= '0;
             cal_en <= 1'b0;
@@ -118,13 +121,11 @@ module una_bated_cal (
                     cal_d <= PATTERN_WORD1;
                 end
 
-                // Set every trim to code 0 one cycle before the first clear
                 WRITE_WORD1: begin
                     phase <= START_SEARCH;
                     cal_en <= 1'b0;
                     cal_we <= 1'b0;
                     cal_d <= 16'd0;
-                    code <= '0;
                 end
 
                 START_SEARCH, SAMPLE: begin

@@ -1,0 +1,86 @@
+# una-bated
+
+una-bated is a 16-word by 16-bit SRAM macro for SKY130 at 1.8 V, built as the scratchpad of a radiation-tolerant processor. Every column watches its own supply current. A cell that flips draws charge through its column's virtual VDD and GND rails, a sensing cell on each rail turns that charge into a voltage step against a trimmed threshold, and a set-reset latch raises the column's flag. At power-up a search in the calibration logic steps each of the 32 sensors from its most sensitive trim until reads no longer trip it, then adds one step of margin.
+
+The macro has no column multiplexer, so column i holds bit i of every word. The array uses plain 6T cells on ordinary logic rules, with precharge, write drivers and a StrongARM sense amplifier in every column. Accesses are self-timed from the rising edge of CLK.
+
+```
+                 VDD
+                  |
+        +---------+----------------------------------------+
+        |  sense_vdd (slow series pfet, replica rail,      |
+        |  detector, 4-bit trim, guard, skewed inverter)   |--FIREP--+
+        +---------+----------------------------------------+         |
+                  | VDDV (pull-ups and n-well of the column)          v
+   WL0..15 --> [ 16 x bitcell ] <--> BL/BLB <--> precharge      flag_latch --> FLAG[i]
+                  | GNDV                  write_driver           (FP, FN,
+        +---------+----------------------+ sense_amp --> Q[i]    CLR edge)
+        |  sense_gnd (series nfet, read  |                           ^
+        |  bypass, detector, trim)       |---------FIREN-------------+
+        +---------+----------------------+
+                  |
+                 VSS
+   column i of 16; shared: row_decoder, timing, bias (VBN, VBP)
+
+   CLK RST_N EN WE ADDR DIN WMASK CLR --> una_bated_cal --> core port, CAL, TP/TN trims
+                                                        --> BUSY, CAL_FAIL
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | rising edge starts an access |
+| RST_N | in | low resets the logic, rising starts the calibration |
+| EN, WE | in | access enable, write (1) or read (0) |
+| ADDR[3:0] | in | word address |
+| DIN[15:0] | in | write data |
+| WMASK[15:0] | in | bits written |
+| DOUT[15:0] | out | read data, held until the next read |
+| FLAG[15:0] | out | column upset flags, asynchronous |
+| CLR | in | clears every flag on its rising edge, asynchronous |
+| BUSY | out | calibration running; high from reset until the calibration ends |
+| CAL_FAIL | out | a sensor ran out of trim |
+
+The port inputs must be stable from before the rising edge of CLK until its falling edge. Calibration overwrites words 0 and 1, so you should write the memory only after BUSY has fallen. A column is blind while its write mask holds the sensors (MASK), and a read whose column flags in the same cycle must be treated as invalid, because a large strike on another cell of that column can pull its bitline.
+
+## Getting started
+
+On a fresh machine with the tools below, the main job runs the whole macro at the typical corner and prints its figures:
+
+    make macro
+
+The tests (Python measurement tests, the logic test and `signoff run` on every configuration) run with:
+
+    make test
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| xschem | netlists of the leaf cells |
+| ngspice 45 with d_cosim | every bench |
+| Verilator | the calibration logic, in d_cosim and in its quick test |
+| Python 3 with numpy and pytest | measurements and their tests (installed into build/venv) |
+| signoff | the project's sign-off |
+| SKY130 PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
+
+`signoff run` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints at the end.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells |
+| spice/ | hand-written levels above the leaves, with estimated wire loads |
+| rtl/ | calibration logic and its d_cosim wrapper |
+| benches/ | ngspice decks run by signoff, and benches/sweeps/ for longer runs outside CI |
+| python/una_bated/ | measurements |
+| tests/ | Python tests, tests/logic/ for the logic test, tests/cases/ for inputs |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review and design notes |
