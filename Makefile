@@ -15,7 +15,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep clean
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots clean
 
 all: venv netlists logic
 
@@ -71,9 +71,12 @@ test: all pytest logic-test signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# run every configuration whole, then show what is still open
+# Run every configuration whole, then show what is still open. A whole-core run
+# holds about 4 GB, mostly the kit's per-instance models, so at most five run at
+# once on a 24 GB machine.
+SIGNOFF_JOBS ?= 5
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the main job: the whole macro at the typical corner
@@ -87,6 +90,11 @@ threshold-sweep: $(NETLISTS)
 	sed 's|^\.lib sky130.lib.spice|.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' \
 		benches/sweeps/threshold.sp > $(BUILD)/sweeps/threshold.sp
 	cd $(BUILD)/sweeps && ngspice -b threshold.sp 2>&1 | tee threshold.log | grep -E '^(code|[0-9]+ )'
+
+# plots for the documents, outside CI; matplotlib goes into the build venv only here
+plots: threshold-sweep
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plots.txt
+	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps/threshold.log doc/threshold.png
 
 clean:
 	rm -rf $(BUILD)
