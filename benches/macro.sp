@@ -33,17 +33,25 @@ va3 ua3 0 pulse(0 {vdd} {launch + 180n} 100p 100p 159.9n 320n 2)
 vwm uwm 0 {vdd}
 vclr uclr 0 pwl(0 0 {t_strike + 30n} 0 {t_strike + 30.1n} {vdd} {t_strike + 50n} {vdd} {t_strike + 50.1n} 0)
 
-* upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle
-istrike x1.xcol15.xcc.xcell15.q 0 exp(0 0.556m {t_strike} 10p {t_strike} 100p)
+* upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle at t_strike (1735 ns)
+* The double exponential (rise 10 ps, fall 100 ps) is sampled into the corners of a
+* PWL. As an exp source it was stepped over by the run's 0.5 ns steps and the cell
+* never flipped.
+istrike x1.xcol15.xcc.xcell15.q 0 pwl(0 0
++ 1735.000n 0.0u 1735.005n 191.7u 1735.010n 298.5u 1735.015n 354.5u 1735.020n 380.0u
++ 1735.025n 387.4u 1735.030n 384.2u 1735.040n 362.5u 1735.050n 333.5u 1735.060n 303.8u
++ 1735.080n 249.6u 1735.100n 204.5u 1735.130n 151.5u 1735.160n 112.3u 1735.200n 75.2u
++ 1735.250n 45.6u 1735.300n 27.7u 1735.400n 10.2u 1735.500n 3.7u 1735.700n 0.5u
++ 1736n 0)
 
 .option klu
 .tran 0.5n 1880n
 
 .control
 * Any XSPICE device makes ngspice cut trtol to 1, which more than doubles the
-* run time of the whole core. A trtol of 3 keeps the access timing within
-* about 0.15 ns of a run at 20 ps steps.
-set xtrtol=3
+* run time of the whole core. The usual trtol of 7 gave the same macro figures
+* as a trtol of 3 in 28% less time.
+set xtrtol=7
 save v(uwm) v(busy) v(cal_fail) v(x1.xcol15.xcc.vddv) i(vcore)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
@@ -61,10 +69,12 @@ let base = 1040e-9
 let t_strike = base + 695e-9
 let t_end = base + 840e-9
 
-* calibration length from the reset release at 25 ns
+* calibration length from the reset release at 25 ns; BUSY falls at the latest
+* on the falling edge at base, and the first user access starts 20 ns later
 meas tran t_busy when v(busy)=$&half fall=1
-meas tran busy_at_base find v(busy) at=$&base
-meas tran fail_at_base find v(cal_fail) at=$&base
+let settled = base + 10e-9
+meas tran busy_at_base find v(busy) at=$&settled
+meas tran fail_at_base find v(cal_fail) at=$&settled
 if busy_at_base > half
   echo "calibration not finished by the 51st falling edge"
   let errors = errors + 1
