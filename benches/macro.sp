@@ -20,7 +20,7 @@ vrst urst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 * User sequence, launched 0.5 ns after falling edges from base, the 51st falling
 * edge after the reset release and so the latest that BUSY can fall. Writes of
 * words 0 to 15 in cycles 1 to 16, reads in 17 to 32, an upset in idle cycle 34,
-* a clear 30 ns after it, and the clock stopped after cycle 38 for standby.
+* a clear 60 ns after it, and the clock stopped after cycle 38 for standby.
 .param base=1040n
 .param launch={base + 0.5n}
 .param t_strike={base + 695n}
@@ -31,7 +31,9 @@ va1 ua1 0 pulse(0 {vdd} {launch + 60n} 100p 100p 39.9n 80n 8)
 va2 ua2 0 pulse(0 {vdd} {launch + 100n} 100p 100p 79.9n 160n 4)
 va3 ua3 0 pulse(0 {vdd} {launch + 180n} 100p 100p 159.9n 320n 2)
 vwm uwm 0 {vdd}
-vclr uclr 0 pwl(0 0 {t_strike + 30n} 0 {t_strike + 30.1n} {vdd} {t_strike + 50n} {vdd} {t_strike + 50.1n} 0)
+* The clear comes 60 ns after the upset, because FIRE stays high for about 30 ns
+* after an upset and a clear before it falls leaves the flag set.
+vclr uclr 0 pwl(0 0 {t_strike + 60n} 0 {t_strike + 60.1n} {vdd} {t_strike + 80n} {vdd} {t_strike + 80.1n} 0)
 
 * upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle at t_strike (1735 ns)
 * The double exponential (rise 10 ps, fall 100 ps) is sampled into the corners of a
@@ -153,7 +155,7 @@ if struck > half
   end
 end
 let before = t_strike - 0.1e-9
-let to = t_strike + 29e-9
+let to = t_strike + 59e-9
 let column = 0
 while column < 15
   meas tran level find v(flag$&column) at=$&before
@@ -175,7 +177,7 @@ print drop_mv
 
 * check the clear and the idle cycles after it
 echo "checking the clear"
-let from = t_strike + 40e-9
+let from = t_strike + 85e-9
 let column = 0
 while column < 16
   meas tran peak max v(flag$&column) from=$&from to=$&t_end

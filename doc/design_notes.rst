@@ -139,10 +139,32 @@ Simulation
 ----------
 
 Storage states set by ``.ic`` made the operating point slow
-   With ``.ic`` on 576 storage nodes, the first operating point of a whole-core transient took 8 to 10 minutes of gmin steps. A plain ``op`` took 2 s but left the cells balanced (q and qb near 0.78 V). The whole-core benches now draw 50 uA for 5 ps from each node that must start low (``benches/core_start.py``), so the operating point settles in about 10 s with every cell and latch in its state.
+   With ``.ic`` on 576 storage nodes, the first operating point of a whole-core transient took 8 to 10 minutes of gmin steps. A plain ``op`` took 2 s but left the cells balanced (q and qb near 0.78 V). Current sources drawing 50 uA from each low node fixed this at tt, but at ss (-40 C) they pulled the bitlines to -0.8 V, so whole columns started wrong and the access bench's write of 0 found the cell already low. The whole-core benches now start from fading pulls (``benches/core_start.py``): 2 kohm from each storage node to the rail it must start at, faded to nothing over 5 ps. The operating point settles in seconds at tt and ss, and access at ss gives 3.03 ns.
 
 KLU against the default solver
    The whole-core access run took 11 to 13 minutes with the default sparse solver and 7.5 minutes with KLU, with the same figures. Every bench runs with KLU (``[spice]`` options of the configuration). KLU breaks ``.noise``, which no bench uses yet.
 
 ngspice crashed on a long bridge line
    Whole-core decks crashed with a segmentation fault or a bus error before the first time step, depending only on the length of the deck: a comment of 15 characters added to the title line was enough. Splitting the one output bridge of the logic (168 ports, a joined line of 2.2 kB) into groups of 16 ports stopped every crash seen, in six variants of the deck that had crashed.
+
+A resume after a stop never converged
+   The macro and ripple benches first ran the calibration, stopped when BUSY fell and resumed with the user sequence. Every resume after a ``stop`` in these decks ended in "Too many iterations without convergence", and the analysis then crawled forward one step at a time. Both benches now run one transient with the user sequence at a fixed start, the 51st falling edge after the reset release, the latest that BUSY can fall. The bench checks that BUSY has fallen by then.
+
+A whole-core run holds 4 GB
+   Every whole-core ngspice run reaches about 4 GB as soon as it has read the deck, with or without KLU and the logic, against 0.8 GB for the column of the upset bench. With eight at once the machine (24 GB) killed runs for lack of memory. The sign-off runs at most five jobs at once (``SIGNOFF_JOBS`` in the Makefile).
+
+The GND sensors finished calibration one code too low
+   In the first macro run the GND sensor of column 0 was still clean at the first sample of code 0 and so finished at code 1, then tripped at rest about 100 ns after its code had changed, and its flag stood after calibration. The trims went from code 15 in reset to code 0 one cycle before the first clear, 80 ns before the first sample. The logic now holds the trims at code 0 from reset, so that they have settled before the first sample.
+
+The sensors fail hot and cold
+   The threshold sweep at 1.8 V with the tt models (``make threshold-sweep`` with the temperature set) shows every code of both sensors tripping at rest at 125 C. At -40 C the VDD sensor's code 15 falls to 57 mV (guard off) and the upset bench at ss and sf misses 1.1 Qc strikes whose drops of 79 and 86 mV lie above it, so the detector is too slow there as well. The first release is built for tt; the corners stand in the pending list.
+
+A preset flag is an error of the macro bench
+   A patched copy (``tests/cases/flag_preset_fire_cut.patch``) cuts FIRE from every flag latch and sets the flag of column 15 just after calibration, so that the upset finds its flag already set. The macro bench at tt on that copy (``signoff sim signoff/una_bated.toml macro --corner tt``) gave errors = 1 (false_flags = 1, every read correct, calibration in 9 cycles, standby 27.7 uA). That run was made before the strike was sampled into a PWL and before trtol was raised to 7; the patch was then brought to the present bench and not run again. It is kept as a test case and is not yet a planted fault.
+
+The macro's strike was stepped over
+   The first macro runs at tt missed their upset: the 50 fC strike moved VDDV by 53 mV and the cell did not flip, while the upset bench flipped the same cell with 14.5 fC. The run's steps of up to 0.5 ns skipped most of the 100 ps double exponential. Sampled into the corners of a PWL, the same strike flips the cell and drops VDDV by 147 mV (a 42 ns run of the macro deck with the strike moved to 35 ns).
+
+FIRE outlasts the upset by about 30 ns
+   With the strike resolved, the macro at tt flagged its upset in 0.69 ns but column 15 was still flagged after the clear, which came 30 ns after the strike. In the column of the upset bench with a clear added, FIRE of the VDD sensor stays high from 2 ns to 32 to 34 ns after a 50 fC strike at codes 10 to 14, long after the detector node has recovered (by 10 ns), because the first stage after the detector pulls its output down with only two bias units (about 100 nA). A clear before FIRE falls leaves the flag set, since set dominates. The macro bench now clears 60 ns after its upset, and the datasheet asks for CLR at least 60 ns after a flag rises. A stronger pull-down in that stage would shorten the wait but moves the trip point, and is left for the next release.
+

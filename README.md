@@ -28,7 +28,29 @@ The macro has no column multiplexer, so column i holds bit i of every word. The 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads), at tt, 1.8 V and 25 C unless the row says otherwise. The Run column gives the command that made it, each with `--samples 0` unless a sample count is given. No layout exists yet.
+
+| Figure | Specification | Measured | Run |
+|---|---|---|---|
+| Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | `signoff sim signoff/una_bated.toml macro --corner tt` |
+| Calibration length | at most 64 cycles | 48 cycles | same |
+| False flags over the writes and reads | 0 | 0 | same |
+| Standby current, array and all sensors (transient, clock stopped) | at most 35 uA | 13.6 uA | same |
+| Upset to flag in the macro (50 fC, idle cycle) | at most 3 ns | 0.69 ns (VDDV drop 163 mV) | same |
+| Upset to flag, 1.1 Qc to 1 pC, either node and value, at code 15 | at most 3 ns | 1.45 ns | `signoff sim signoff/una_bated.toml upset --corner tt` |
+| Upset during a read of another word, to flag | at most 3 ns | 1.72 ns | same |
+| Critical charge, n-drain and p-drain | | 13.2 fC, 50.6 fC | same |
+| VDDV drop at 1.1 Qc (n-drain) | | 115 mV | same |
+| Blind window after a write with CLK held high | | 2.91 ns | same |
+| False flags under 100 mV pp ripple at 10, 50 and 200 MHz | 0 | 0 | `signoff sim signoff/una_bated.toml ripple --corner tt` |
+| False flags under 200 mV pp ripple (stretch) | 0 | 0 | same |
+| Read access, word line to sense output | at most 4 ns | 1.84 ns (ss: 3.03 ns) | `signoff sim signoff/una_bated.toml access --corner tt` (and `--corner ss`) |
+| Read noise margin, mean minus 3 sigma of 30 samples | at least 100 mV | 369 mV (worst corner ff: 309 mV) | `signoff sim signoff/una_bated.toml snm` (all corners, 30 samples) |
+| Bias settled after the supply reaches 1.62 V | at most 5 us | 1.44 us (ss: 1.84 us, ff: 15.2 us) | `signoff sim signoff/una_bated.toml startup` (all corners) |
+
+The design is built for the typical corner in this release. At 125 C every trim code of both sensors trips at rest, and at -40 C the sensors miss 1.1 Qc strikes, so the detection and false-alarm rows fail at the other corners, as does the bias start-up at ff. Every unmet row stands in `signoff/pending` with its figure and reason.
+
+CI_TIMES
 
 ## Pins
 
@@ -47,7 +69,7 @@ RESULTS_TABLE
 | BUSY | out | calibration running; high from reset until the calibration ends |
 | CAL_FAIL | out | a sensor ran out of trim |
 
-The port inputs must be stable from before the rising edge of CLK until its falling edge. Calibration overwrites words 0 and 1, so you should write the memory only after BUSY has fallen. A column is blind while its write mask holds the sensors (MASK), and a read whose column flags in the same cycle must be treated as invalid, because a large strike on another cell of that column can pull its bitline.
+The port inputs must be stable from before the rising edge of CLK until its falling edge. A flag can be cleared only once its sensor has settled, so CLR should rise at least 60 ns after the flag. Calibration overwrites words 0 and 1, so you should write the memory only after BUSY has fallen. A column is blind while its write mask holds the sensors (MASK), and a read whose column flags in the same cycle must be treated as invalid, because a large strike on another cell of that column can pull its bitline.
 
 ## Getting started
 
