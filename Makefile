@@ -8,7 +8,8 @@ CELLS := bitcell sense_vdd sense_gnd flag_latch bias precharge write_driver sens
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration in signoff/, but not the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Python packages live in a venv inside the build; benches and tests find it first on PATH
 VENV := $(BUILD)/venv
