@@ -48,7 +48,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, the
 | Read noise margin, mean minus 3 sigma of 30 samples | at least 100 mV | 369 mV (worst corner ff: 309 mV) | `signoff sim signoff/una_bated.toml snm` (all corners, 30 samples) |
 | Bias settled after the supply reaches 1.62 V | at most 5 us | 1.44 us (ss: 1.84 us, ff: 15.2 us) | `signoff sim signoff/una_bated.toml startup` (all corners) |
 
-The design is built for the typical corner in this release. At 125 C every trim code of both sensors trips at rest, and at -40 C the sensors miss 1.1 Qc strikes, so the detection and false-alarm rows fail at the other corners, as does the bias start-up at ff. Every unmet row stands in `signoff/pending` with its figure and reason.
+The design is built for the typical corner in this release. In the macro runs of `signoff run`, every sensor still trips after calibration at ss, ff and fs (CAL_FAIL, 16 false flags, 33 errors), and at sf the upset is missed (1 error). The upset bench misses 1.1 Qc strikes at all four other corners, and the bias start-up takes 15.2 us at ff. Every unmet row stands in `signoff/pending` with its figure and reason.
 
 CI_TIMES
 
