@@ -52,7 +52,7 @@ The design is built for the typical corner in this release. In the macro runs of
 
 ## Run time
 
-The sign-off holds 19 whole-core runs (macro and access at five corners, ripple at five corners and four mismatch samples) beside the column, snm and start-up runs. A whole-core run holds about 4 GB, so `make test` runs at most five sign-off jobs at once (`SIGNOFF_JOBS`). Inside the CI run started on a clean clone on this 8-core, 24 GB machine, one macro run took 26 minutes of analysis at tt and 32 minutes at ss, and one ripple run 29 minutes at tt. That CI run built everything, passed the Python tests and the logic test, and had finished the macro and upset runs at every corner and the first five ripple runs when it was stopped after 85 minutes. The ripple samples, access, snm and start-up runs that were left add about 40 minutes, so a whole CI run takes about two hours, far past the specification's aim of 30 minutes.
+The sign-off holds 19 whole-core runs (macro and access at five corners, ripple at five corners and four mismatch samples) beside the column, snm and start-up runs. A whole-core run holds about 4 GB, so `make test` runs at most five sign-off jobs at once (`SIGNOFF_JOBS`). Inside the CI run started on a clean clone on this 8-core, 24 GB machine, one macro run took 26 minutes of analysis at tt and 32 minutes at ss, and one ripple run 29 minutes at tt. That CI run built everything, passed the Python tests and the logic test, and had finished the macro, upset and ripple runs at every corner after 85 minutes. The four ripple mismatch samples were then running, with access, snm and start-up still to come, about 30 minutes more, so a whole CI run takes about two hours, far past the specification's aim of 30 minutes. That CI run did not reach its verdict within the session.
 
 ## Pins
 
