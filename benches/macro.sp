@@ -35,16 +35,16 @@ vwm uwm 0 {vdd}
 * after an upset and a clear before it falls leaves the flag set.
 vclr uclr 0 pwl(0 0 {t_strike + 60n} 0 {t_strike + 60.1n} {vdd} {t_strike + 80n} {vdd} {t_strike + 80.1n} 0)
 
-* upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle at t_strike (1735 ns)
+* upset of 50 fC on the 1 node of word 15, column 15, in an idle cycle at t_strike
 * The double exponential (rise 10 ps, fall 100 ps) is sampled into the corners of a
 * PWL. As an exp source it was stepped over by the run's 0.5 ns steps and the cell
 * never flipped.
 istrike x1.xcol15.xcc.xcell15.q 0 pwl(0 0
-+ 1735.000n 0.0u 1735.005n 191.7u 1735.010n 298.5u 1735.015n 354.5u 1735.020n 380.0u
-+ 1735.025n 387.4u 1735.030n 384.2u 1735.040n 362.5u 1735.050n 333.5u 1735.060n 303.8u
-+ 1735.080n 249.6u 1735.100n 204.5u 1735.130n 151.5u 1735.160n 112.3u 1735.200n 75.2u
-+ 1735.250n 45.6u 1735.300n 27.7u 1735.400n 10.2u 1735.500n 3.7u 1735.700n 0.5u
-+ 1736n 0)
++ {t_strike + 0p} 0.0u {t_strike + 5p} 191.7u {t_strike + 10p} 298.5u {t_strike + 15p} 354.5u {t_strike + 20p} 380.0u
++ {t_strike + 25p} 387.4u {t_strike + 30p} 384.2u {t_strike + 40p} 362.5u {t_strike + 50p} 333.5u {t_strike + 60p} 303.8u
++ {t_strike + 80p} 249.6u {t_strike + 100p} 204.5u {t_strike + 130p} 151.5u {t_strike + 160p} 112.3u {t_strike + 200p} 75.2u
++ {t_strike + 250p} 45.6u {t_strike + 300p} 27.7u {t_strike + 400p} 10.2u {t_strike + 500p} 3.7u {t_strike + 700p} 0.5u
++ {t_strike + 1n} 0)
 
 .option klu
 .tran 0.5n 1880n
