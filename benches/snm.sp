@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * bias, one column core and the precharge that holds its bitlines
 xbias vdd 0 vbn vbp bias
-x1 vdd 0 bl blb low low low low low low low low low low low low low low low high vbn vbp high low low low
+x1 vdd 0 bl blb low low low low low low low low low low low low low low low high vbn vbp high low low low low
 + high high high high high high high high fp fn flag column_core
 xpre vdd bl blb low precharge
 

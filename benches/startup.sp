@@ -7,37 +7,37 @@ vss VSS 0 0
 
 * bias and every sensing cell of the core, held at code 15
 xbias VDD VSS VBN VBP bias
-xsv0 VDD vddv0 VSS VBN VDD VDD VDD VDD VSS VSS firep0 sense_vdd
+xsv0 VDD vddv0 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep0 sense_vdd
 xsg0 VDD gndv0 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen0 sense_gnd
-xsv1 VDD vddv1 VSS VBN VDD VDD VDD VDD VSS VSS firep1 sense_vdd
+xsv1 VDD vddv1 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep1 sense_vdd
 xsg1 VDD gndv1 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen1 sense_gnd
-xsv2 VDD vddv2 VSS VBN VDD VDD VDD VDD VSS VSS firep2 sense_vdd
+xsv2 VDD vddv2 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep2 sense_vdd
 xsg2 VDD gndv2 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen2 sense_gnd
-xsv3 VDD vddv3 VSS VBN VDD VDD VDD VDD VSS VSS firep3 sense_vdd
+xsv3 VDD vddv3 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep3 sense_vdd
 xsg3 VDD gndv3 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen3 sense_gnd
-xsv4 VDD vddv4 VSS VBN VDD VDD VDD VDD VSS VSS firep4 sense_vdd
+xsv4 VDD vddv4 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep4 sense_vdd
 xsg4 VDD gndv4 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen4 sense_gnd
-xsv5 VDD vddv5 VSS VBN VDD VDD VDD VDD VSS VSS firep5 sense_vdd
+xsv5 VDD vddv5 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep5 sense_vdd
 xsg5 VDD gndv5 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen5 sense_gnd
-xsv6 VDD vddv6 VSS VBN VDD VDD VDD VDD VSS VSS firep6 sense_vdd
+xsv6 VDD vddv6 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep6 sense_vdd
 xsg6 VDD gndv6 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen6 sense_gnd
-xsv7 VDD vddv7 VSS VBN VDD VDD VDD VDD VSS VSS firep7 sense_vdd
+xsv7 VDD vddv7 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep7 sense_vdd
 xsg7 VDD gndv7 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen7 sense_gnd
-xsv8 VDD vddv8 VSS VBN VDD VDD VDD VDD VSS VSS firep8 sense_vdd
+xsv8 VDD vddv8 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep8 sense_vdd
 xsg8 VDD gndv8 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen8 sense_gnd
-xsv9 VDD vddv9 VSS VBN VDD VDD VDD VDD VSS VSS firep9 sense_vdd
+xsv9 VDD vddv9 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep9 sense_vdd
 xsg9 VDD gndv9 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen9 sense_gnd
-xsv10 VDD vddv10 VSS VBN VDD VDD VDD VDD VSS VSS firep10 sense_vdd
+xsv10 VDD vddv10 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep10 sense_vdd
 xsg10 VDD gndv10 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen10 sense_gnd
-xsv11 VDD vddv11 VSS VBN VDD VDD VDD VDD VSS VSS firep11 sense_vdd
+xsv11 VDD vddv11 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep11 sense_vdd
 xsg11 VDD gndv11 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen11 sense_gnd
-xsv12 VDD vddv12 VSS VBN VDD VDD VDD VDD VSS VSS firep12 sense_vdd
+xsv12 VDD vddv12 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep12 sense_vdd
 xsg12 VDD gndv12 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen12 sense_gnd
-xsv13 VDD vddv13 VSS VBN VDD VDD VDD VDD VSS VSS firep13 sense_vdd
+xsv13 VDD vddv13 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep13 sense_vdd
 xsg13 VDD gndv13 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen13 sense_gnd
-xsv14 VDD vddv14 VSS VBN VDD VDD VDD VDD VSS VSS firep14 sense_vdd
+xsv14 VDD vddv14 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep14 sense_vdd
 xsg14 VDD gndv14 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen14 sense_gnd
-xsv15 VDD vddv15 VSS VBN VDD VDD VDD VDD VSS VSS firep15 sense_vdd
+xsv15 VDD vddv15 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep15 sense_vdd
 xsg15 VDD gndv15 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen15 sense_gnd
 
 * bias lines to 16 columns

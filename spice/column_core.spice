@@ -2,7 +2,7 @@
 
 * 16 cells on one pair of virtual rails, both sensing cells and the flag latch.
 * Word 15 is the far end of the column from the sensing cells and the periphery.
-.subckt column_core VDD VSS BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBN VBP RBYP MASK CAL CLR
+.subckt column_core VDD VSS BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBN VBP RBYP WEC MASK CAL CLR
 + TP0 TP1 TP2 TP3 TN0 TN1 TN2 TN3 FP FN FLAG
 
 * array
@@ -24,7 +24,7 @@ xcell14 BL BLB WL14 VDDV GNDV VSS bitcell
 xcell15 BL BLB WL15 VDDV GNDV VSS bitcell
 
 * sensing cells and flag latch
-xsv VDD VDDV VSS VBN TP0 TP1 TP2 TP3 CAL MASK FIREP sense_vdd
+xsv VDD VDDV VSS VBN WEC TP0 TP1 TP2 TP3 CAL MASK FIREP sense_vdd
 xsg VDD GNDV VSS VBP RBYP TN0 TN1 TN2 TN3 CAL MASK FIREN sense_gnd
 xfl VDD VSS FIREP FIREN MASK CLR FP FN FLAG flag_latch
 

@@ -11,6 +11,7 @@ C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VDDV}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -300 -310 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -300 -70 0 0 {name=p12 lab=WEC}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=T0}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=T1}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=T2}
@@ -53,7 +54,7 @@ spiceprefix=X
 }
 T {write bypass: holds VDDV at VDD while MASK is high} 140 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=maskb}
+C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=wecb}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=VDDV}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MR
@@ -769,3 +770,41 @@ C {lab_pin.sym} 2420 -130 0 1 {name=l161 lab=FIRE}
 C {lab_pin.sym} 2380 -100 0 0 {name=l162 lab=ob}
 C {lab_pin.sym} 2420 -70 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 2420 -100 0 1 {name=l164 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2240 100 0 0 {name=MIWP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {write enable inverter} 2280 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 70 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 2220 100 0 0 {name=l234 lab=WEC}
+C {lab_pin.sym} 2260 130 0 1 {name=l235 lab=wecb}
+C {lab_pin.sym} 2260 100 0 1 {name=l236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=MIWN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 270 0 1 {name=l237 lab=wecb}
+C {lab_pin.sym} 2220 300 0 0 {name=l238 lab=WEC}
+C {lab_pin.sym} 2260 330 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2260 300 0 1 {name=l240 lab=VSS}
