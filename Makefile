@@ -8,6 +8,7 @@ CELLS := bitcell sense_vdd sense_gnd flag_latch bias precharge write_driver sens
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
+BENCH_LOGIC := $(BUILD)/macro_bench.so $(BUILD)/ripple_bench.so
 # every configuration in signoff/, but not the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -41,7 +42,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch | $(BUILD)/home/.xschem
 		--tcl 'set undo_type memory' -o $(abspath $(@D)) $(abspath $<) > $(BUILD)/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*, see $(BUILD)/netlist/$*.log"; rm -f $@; exit 1; }
 
-logic: $(COSIM)
+logic: $(COSIM) $(BENCH_LOGIC)
 
 # build the logic for d_cosim. vlnggen names its output after a source ending
 # in .v, so a .sv top comes out as .so. Verilator sorts ports by width only, so
@@ -57,6 +58,21 @@ $(COSIM): $(RTL)
 	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen/_obj_dir/outputs.h | xargs)" = "$(COSIM_OUTPUTS)" \
 		|| { echo "d_cosim output order differs from rtl/una_bated_cal_cosim.sv"; exit 1; }
 	cp $(BUILD)/vlnggen/.so $@
+
+# The whole-core benches cosimulate the logic together with their own
+# sequence, because ngspice loads only one Verilator model per run.
+BENCH_INPUTS := control_in fp fn
+macro_OUTPUTS := control_out d wm tp_63_48 tp_47_32 tp_31_16 tp_15_0 tn_63_48 tn_47_32 tn_31_16 tn_15_0
+ripple_OUTPUTS := control_out ripple_out d wm tp_63_48 tp_47_32 tp_31_16 tp_15_0 tn_63_48 tn_47_32 tn_31_16 tn_15_0
+$(BUILD)/%_bench.so: benches/drivers/%_bench.sv benches/drivers/%_driver.sv rtl/una_bated_cal.sv
+	@rm -rf $(BUILD)/vlnggen-$* && mkdir -p $(BUILD)/vlnggen-$*
+	cd $(BUILD)/vlnggen-$* && ngspice vlnggen -- -y ../../rtl -y ../../benches/drivers ../../$< > vlnggen.log 2>&1
+	@test -f $(BUILD)/vlnggen-$*/.so || { echo "vlnggen built nothing, see $(BUILD)/vlnggen-$*/vlnggen.log"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen-$*/_obj_dir/inputs.h | xargs)" = "$(BENCH_INPUTS)" \
+		|| { echo "d_cosim input order of $* differs from benches/drivers/$*_bench.sv"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen-$*/_obj_dir/outputs.h | xargs)" = "$($*_OUTPUTS)" \
+		|| { echo "d_cosim output order of $* differs from benches/drivers/$*_bench.sv"; exit 1; }
+	cp $(BUILD)/vlnggen-$*/.so $@
 
 # quick self-checking test of the calibration logic in Verilator
 logic-test: $(BUILD)/logic-test/una_bated_cal_tb

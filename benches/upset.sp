@@ -7,131 +7,26 @@
 
 * far cell data (1 or 0) and the trim codes, changed between runs
 .param data=1 codep=15 coden=15
+.csparam top_code_p={codep} top_code_n={coden}
 
 vsupply VDD 0 {vdd}
-vss VSS 0 0
-
-* column, periphery and bias
-xcol VDD VSS BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBN VBP RBYP MASK0 CAL CLR
-+ TP0 TP1 TP2 TP3 TN0 TN1 TN2 TN3 FP FN FLAG PRE_N WEC0 D SAE Q column
-xrd VDD VSS A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 row_decoder
-xtm VDD VSS CLK EN WE WM0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ PRE_N WLEN SAE RBYP WEC0 wec1 wec2 wec3 wec4 wec5 wec6 wec7 wec8 wec9 wec10 wec11 wec12 wec13 wec14 wec15
-+ MASK0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 timing
-xbias VDD VSS VBN VBP bias
-
-* the other 15 columns' access devices and 11 fF of wire on every word line
-xwload0 VSS WL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl0 WL0 VSS 11f
-xwload1 VSS WL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl1 WL1 VSS 11f
-xwload2 VSS WL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl2 WL2 VSS 11f
-xwload3 VSS WL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl3 WL3 VSS 11f
-xwload4 VSS WL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl4 WL4 VSS 11f
-xwload5 VSS WL5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl5 WL5 VSS 11f
-xwload6 VSS WL6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl6 WL6 VSS 11f
-xwload7 VSS WL7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl7 WL7 VSS 11f
-xwload8 VSS WL8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl8 WL8 VSS 11f
-xwload9 VSS WL9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl9 WL9 VSS 11f
-xwload10 VSS WL10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl10 WL10 VSS 11f
-xwload11 VSS WL11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl11 WL11 VSS 11f
-xwload12 VSS WL12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl12 WL12 VSS 11f
-xwload13 VSS WL13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl13 WL13 VSS 11f
-xwload14 VSS WL14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl14 WL14 VSS 11f
-xwload15 VSS WL15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0 mult=1 m=1
-cwl15 WL15 VSS 11f
-
-* flag and read data into kit buffers
-xflag FLAG VSS VSS VDD VDD flag_out sky130_fd_sc_hd__buf_1
-xq Q VSS VSS VDD VDD q_out sky130_fd_sc_hd__buf_1
-
-* inputs through kit buffers; the control section sets the levels and edges
-vclk clk_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xbclk clk_in VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_1
-ven en_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xben en_in VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
-vwe we_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xbwe we_in VSS VSS VDD VDD WE sky130_fd_sc_hd__buf_1
-vwm wm_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xbwm wm_in VSS VSS VDD VDD WM0 sky130_fd_sc_hd__buf_1
-vd d_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xbd d_in VSS VSS VDD VDD D sky130_fd_sc_hd__buf_1
-va0 a0_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xba0 a0_in VSS VSS VDD VDD A0 sky130_fd_sc_hd__buf_1
-va1 a1_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xba1 a1_in VSS VSS VDD VDD A1 sky130_fd_sc_hd__buf_1
-va2 a2_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xba2 a2_in VSS VSS VDD VDD A2 sky130_fd_sc_hd__buf_1
-va3 a3_in VSS pulse(0 0 1u 100p 100p 1u 2u)
-xba3 a3_in VSS VSS VDD VDD A3 sky130_fd_sc_hd__buf_1
-vclr clr_in VSS pwl(0 0 1 0)
-xbclr clr_in VSS VSS VDD VDD CLR sky130_fd_sc_hd__buf_1
-vcal cal_in VSS 0
-xbcal cal_in VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_1
-
-* trim codes: bit b of a code is floor(code / 2^b) mod 2
-vtp0 tp0_in VSS {vdd*(codep-2*floor(codep/2))}
-vtp1 tp1_in VSS {vdd*(floor(codep/2)-2*floor(codep/4))}
-vtp2 tp2_in VSS {vdd*(floor(codep/4)-2*floor(codep/8))}
-vtp3 tp3_in VSS {vdd*floor(codep/8)}
-vtn0 tn0_in VSS {vdd*(coden-2*floor(coden/2))}
-vtn1 tn1_in VSS {vdd*(floor(coden/2)-2*floor(coden/4))}
-vtn2 tn2_in VSS {vdd*(floor(coden/4)-2*floor(coden/8))}
-vtn3 tn3_in VSS {vdd*floor(coden/8)}
-xbtp0 tp0_in VSS VSS VDD VDD TP0 sky130_fd_sc_hd__buf_1
-xbtp1 tp1_in VSS VSS VDD VDD TP1 sky130_fd_sc_hd__buf_1
-xbtp2 tp2_in VSS VSS VDD VDD TP2 sky130_fd_sc_hd__buf_1
-xbtp3 tp3_in VSS VSS VDD VDD TP3 sky130_fd_sc_hd__buf_1
-xbtn0 tn0_in VSS VSS VDD VDD TN0 sky130_fd_sc_hd__buf_1
-xbtn1 tn1_in VSS VSS VDD VDD TN1 sky130_fd_sc_hd__buf_1
-xbtn2 tn2_in VSS VSS VDD VDD TN2 sky130_fd_sc_hd__buf_1
-xbtn3 tn3_in VSS VSS VDD VDD TN3 sky130_fd_sc_hd__buf_1
-
-* strikes on the far cell, off until a run sets them
-in_q xcol.xcc.xcell15.q VSS exp(0 0 1u 10p 1u 100p)
-in_qb xcol.xcc.xcell15.qb VSS exp(0 0 1u 10p 1u 100p)
-ip_q xcol.xcc.vddv xcol.xcc.xcell15.q exp(0 0 1u 10p 1u 100p)
-ip_qb xcol.xcc.vddv xcol.xcc.xcell15.qb exp(0 0 1u 10p 1u 100p)
-
-* odd words hold 1 and even words 0; the far cell holds data; flags and read latch start clear
-.ic v(xcol.xcc.xcell0.q)=0 v(xcol.xcc.xcell0.qb)={vdd} v(xcol.xcc.xcell1.q)={vdd} v(xcol.xcc.xcell1.qb)=0
-.ic v(xcol.xcc.xcell2.q)=0 v(xcol.xcc.xcell2.qb)={vdd} v(xcol.xcc.xcell3.q)={vdd} v(xcol.xcc.xcell3.qb)=0
-.ic v(xcol.xcc.xcell4.q)=0 v(xcol.xcc.xcell4.qb)={vdd} v(xcol.xcc.xcell5.q)={vdd} v(xcol.xcc.xcell5.qb)=0
-.ic v(xcol.xcc.xcell6.q)=0 v(xcol.xcc.xcell6.qb)={vdd} v(xcol.xcc.xcell7.q)={vdd} v(xcol.xcc.xcell7.qb)=0
-.ic v(xcol.xcc.xcell8.q)=0 v(xcol.xcc.xcell8.qb)={vdd} v(xcol.xcc.xcell9.q)={vdd} v(xcol.xcc.xcell9.qb)=0
-.ic v(xcol.xcc.xcell10.q)=0 v(xcol.xcc.xcell10.qb)={vdd} v(xcol.xcc.xcell11.q)={vdd} v(xcol.xcc.xcell11.qb)=0
-.ic v(xcol.xcc.xcell12.q)=0 v(xcol.xcc.xcell12.qb)={vdd} v(xcol.xcc.xcell13.q)={vdd} v(xcol.xcc.xcell13.qb)=0
-.ic v(xcol.xcc.xcell14.q)=0 v(xcol.xcc.xcell14.qb)={vdd}
-.ic v(xcol.xcc.xcell15.q)={vdd*data} v(xcol.xcc.xcell15.qb)={vdd*(1-data)}
-.ic v(FP)=0 v(FN)=0 v(xcol.xcc.xfl.fpb)={vdd} v(xcol.xcc.xfl.fnb)={vdd}
-.ic v(xcol.xsa.qi)=0 v(xcol.xsa.qn)={vdd}
+.include column_fixture.spice
 
 .control
 set num_threads=1
-save FLAG Q CLR MASK0 WL0 xcol.xcc.vddv xcol.xcc.gndv xcol.xcc.firep xcol.xcc.firen
+save FLAG FN Q CLR MASK0 WL0 RBYP xcol.xcc.vddv xcol.xcc.gndv xcol.xcc.firep xcol.xcc.firen
 save xcol.xcc.xcell0.q xcol.xcc.xcell1.q xcol.xcc.xcell2.q xcol.xcc.xcell3.q xcol.xcc.xcell4.q xcol.xcc.xcell5.q
 save xcol.xcc.xcell6.q xcol.xcc.xcell7.q xcol.xcc.xcell8.q xcol.xcc.xcell9.q xcol.xcc.xcell10.q xcol.xcc.xcell11.q
 save xcol.xcc.xcell12.q xcol.xcc.xcell13.q xcol.xcc.xcell14.q xcol.xcc.xcell15.q
 
 * Vectors that outlive a run are made here, before the first tran, so that they stay in the
 * const plot.
-foreach name low high step charge charge_fc amp ts qc_n qc_p qc_n_fc qc_p_fc hit delay_ns
-+ before after rest_v low_v rest_g high_g drop rise same k want got kept worst missed drop_least
-+ rise_least worst_read missed_read read_q_ok read_cell_kept qread t_open t_close t_release blind_ns
-+ clean_p clean_n code flags fires_p fires_n t_i t_rel fire_p fire_n flag_now i
+foreach name low high step charge charge_fc amp ts qc_n qc_p qc_n_fc qc_p_fc delay_ns delay_gnd
++ before after before_gnd after_gnd rest_v low_v rest_g high_g drop rise same k want got kept
++ worst worst_gnd missed missed_gnd drop_least rise_least worst_read missed_read read_q_ok
++ read_cell_kept qread t_open t_close t_release t_bypass blind_ns release_gap code clean_p clean_n
++ cal_code_p cal_code_n flags fires_p fires_n t_i t_rel fire_p fire_n flag_now i hit offset
++ cycle_end
   let $name = 0
 end
 let vd = @vsupply[dc]
@@ -179,12 +74,11 @@ let qc_p_fc = qc_p * 1e15
 echo "qc_n_fc = $&qc_n_fc"
 echo "qc_p_fc = $&qc_p_fc"
 
-* Strikes in an idle cycle at code 15: n-drain on the node holding 1 and p-drain on the node
-* holding 0, 1.1 Qc and 1 pC, with the far cell holding 1 and then 0. Each run pulses CLR,
-* checks FLAG low and strikes at 1.5 ns. The delay is the time after which FLAG stays above
-* VDD/2 up to 3 ns after the strike, so a flag missing at 3 ns prints no delay.
-let worst = 0
-let missed = 0
+* Idle strikes at the highest code calibration can leave, guard off: n-drain on the node holding
+* 1 and p-drain on the node holding 0, 1.1 Qc and 1 pC, with the far cell holding 1 and then 0.
+* Each run pulses CLR, checks FLAG low and strikes at 1.5 ns. A delay is the time after which
+* its output stays above VDD/2 up to 3 ns after the strike, so a missing flag prints no delay.
+* FN alone is timed for the p-drain strikes, which the GND sensor must flag by itself.
 foreach stored 1 0
   alterparam data = $stored
   reset
@@ -217,6 +111,8 @@ foreach stored 1 0
       let ts = 1.5e-9
       tran 20p 5n
       let charge_fc = charge * 1e15
+      let before = 0
+      let after = 0
       meas tran before find v(FLAG) at=1.45n
       meas tran after find v(FLAG) at=4.5n
       let hit = (v(FLAG) lt half) * (time ge ts) * (time le ts + 3e-9)
@@ -228,7 +124,7 @@ foreach stored 1 0
       let drop = (rest_v - low_v) * 1e3
       let rise = (high_g - rest_g) * 1e3
       if before gt half | after lt half
-        echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC, far cell holding $stored: missed, VDDV drop $&drop mV"
+        echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC, far cell holding $stored: missed, VDDV drop $&drop mV, GNDV rise $&rise mV"
         let missed = missed + 1
       else
         echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC, far cell holding $stored: flag after $&delay_ns ns, VDDV drop $&drop mV, GNDV rise $&rise mV"
@@ -236,12 +132,32 @@ foreach stored 1 0
           let worst = delay_ns
         end
       end
-      if $size = 0
-        if drop lt drop_least
-          let drop_least = drop
+      if $part = 1
+        let before_gnd = 0
+        let after_gnd = 0
+        meas tran before_gnd find v(FN) at=1.45n
+        meas tran after_gnd find v(FN) at=4.5n
+        let hit = (v(FN) lt half) * (time ge ts) * (time le ts + 3e-9)
+        let delay_gnd = (vecmax(time * hit) - ts) * 1e9
+        if before_gnd gt half | after_gnd lt half
+          echo "upset: the GND sensor alone missed that strike"
+          let missed_gnd = missed_gnd + 1
+        else
+          echo "upset: the GND sensor alone flagged it after $&delay_gnd ns"
+          if delay_gnd gt worst_gnd
+            let worst_gnd = delay_gnd
+          end
         end
-        if rise lt rise_least
-          let rise_least = rise
+      end
+      if $size = 0
+        if $part = 0
+          if drop lt drop_least
+            let drop_least = drop
+          end
+        else
+          if rise lt rise_least
+            let rise_least = rise
+          end
         end
       end
       let same = 0
@@ -287,6 +203,8 @@ foreach edge 0 1 2 3
     alter @vclr[pwl] = [ 0 0 0.2n 0 0.3n $&vd 0.6n $&vd 0.7n 0 2.89n 0 2.99n $&vd 12.89n $&vd 12.99n 0 ]
   end
   tran 20p 15.5n
+  let before = 0
+  let after = 0
   meas tran before find v(FLAG) at=11.95n
   meas tran after find v(FLAG) at=15n
   let hit = (v(FLAG) lt half) * (time ge ts) * (time le ts + 3e-9)
@@ -303,10 +221,12 @@ foreach edge 0 1 2 3
 end
 alter @in_q[exp] = [ 0 0 1u 10p 1u 100p ]
 
-* Write of word 0 (flipping it) with CLK then held high. The first run measures the blind
-* window, from word-line open to mask release. A strike that lands before the release is
-* reported for what it does and is not counted in detect_ns, because the column is blind
-* while MASK is high. A strike after the release counts like an idle one.
+* Write of word 0 (flipping it) with CLK then held high, so that nothing but the timing ends
+* the access. The first run measures the blind window, from word-line open to mask release.
+* The next runs sweep a 1.1 Qc strike on the far cell across the release: 0.5 ns before it
+* (inside the mask, reported and not counted) and 0.1, 0.5, 1 and 2 ns after it, n-drain on the
+* node holding 1 and p-drain on the node holding 0. A strike after the release counts like an
+* idle one.
 reset
 alter @vclk[pulse] = [ 0 $&vd 2.95n 100p 100p 1u 2u ]
 alter @ven[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
@@ -314,103 +234,52 @@ alter @vwe[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
 alter @vwm[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
 alter @vd[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
 alter @vclr[pwl] = [ 0 0 0.2n 0 0.3n $&vd 0.6n $&vd 0.7n 0 ]
-foreach at 0 1 2 3
-  if $at = 1
-    let ts = t_open
-  end
-  if $at = 2
-    let ts = t_close + 1e-9
-  end
-  if $at = 3
-    let ts = t_close + 5e-9
-  end
-  if $at gt 0
-    alter @in_q[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
-  end
-  tran 20p 14n
-  let after = v(FLAG)[length(time)-1]
-  if $at = 0
-    let hit = v(WL0) gt half
-    let t_open = vecmin(time + 1 - hit)
-    let t_close = vecmax(time * hit)
-    let hit = v(MASK0) gt half
-    let t_release = vecmax(time * hit)
-    let blind_ns = (t_release - t_open) * 1e9
-    let ts = t_open * 1e9
-    let t_i = t_close * 1e9
-    let t_rel = t_release * 1e9
-    echo "upset: write of word 0: word line open at $&ts ns, closed at $&t_i ns, mask released at $&t_rel ns"
-    if after gt half
-      echo "upset: the write itself raised the flag"
-      let missed = missed + 1
+tran 20p 14n
+let hit = v(WL0) gt half
+let t_open = vecmin(time + 1 - hit)
+let t_close = vecmax(time * hit)
+let hit = v(MASK0) gt half
+let t_release = vecmax(time * hit)
+let hit = v(RBYP) gt half
+let t_bypass = vecmax(time * hit)
+let blind_ns = (t_release - t_open) * 1e9
+let release_gap = (t_release - t_close) * 1e9
+let ts = t_open * 1e9
+let t_i = t_close * 1e9
+let t_rel = t_release * 1e9
+echo "upset: write of word 0: word line open at $&ts ns, closed at $&t_i ns, mask released at $&t_rel ns"
+echo "mask_after_close_ns = $&release_gap"
+if v(FLAG)[length(time)-1] gt half
+  echo "upset: the write itself raised the flag"
+  let missed = missed + 1
+end
+foreach part 0 1
+  foreach offset -0.5 0.1 0.5 1 2
+    let ts = t_release + $offset * 1e-9
+    if $part = 0
+      let amp = 1.1 * qc_n / 90e-12
+      alter @in_q[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
+    else
+      let amp = 1.1 * qc_p / 90e-12
+      alter @ip_qb[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
     end
-  else
-    let got = v(xcol.xcc.xcell15.q)[length(time)-1]
-    if ts lt t_release
-      echo "upset: write strike $at lands inside the mask: flag $&after V at the end, far cell q $&got V"
+    let cycle_end = ts + 4e-9
+    tran 20p $&cycle_end
+    let after = v(FLAG)[length(time)-1]
+    if $offset lt 0
+      let got = v(xcol.xcc.xcell15.q)[length(time)-1]
+      echo "upset: write strike $part (0 n-drain, 1 p-drain) $offset ns from the release lands inside the mask: flag $&after V at the end, far cell q $&got V"
     else
       let hit = (v(FLAG) lt half) * (time ge ts) * (time le ts + 3e-9)
       let delay_ns = (vecmax(time * hit) - ts) * 1e9
       if delay_ns gt 2.99 | after lt half
-        echo "upset: write strike $at lands after mask release: missed"
+        echo "upset: write strike $part (0 n-drain, 1 p-drain) $offset ns after the release: missed"
         let missed = missed + 1
       else
-        echo "upset: write strike $at lands after mask release: flag after $&delay_ns ns"
+        echo "upset: write strike $part (0 n-drain, 1 p-drain) $offset ns after the release: flag after $&delay_ns ns"
         if delay_ns gt worst
           let worst = delay_ns
         end
-      end
-    end
-  end
-  alter @in_q[exp] = [ 0 0 1u 10p 1u 100p ]
-end
-
-* Strikes during a read of word 1, which holds 1, at word-line open. RBYP bypasses the GND
-* sensor, so the VDD sensor must see them. The read data and the read cell are recorded.
-reset
-alter @vclk[pulse] = [ 0 $&vd 2.95n 100p 100p 9.9n 20n ]
-alter @ven[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
-alter @va0[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
-alter @vclr[pwl] = [ 0 0 0.2n 0 0.3n $&vd 0.6n $&vd 0.7n 0 ]
-let ts = 3.7e-9
-foreach part 0 1
-  foreach size 0 1
-    if $size = 0
-      if $part = 0
-        let charge = 1.1 * qc_n
-      else
-        let charge = 1.1 * qc_p
-      end
-    else
-      let charge = 1e-12
-    end
-    let amp = charge / 90e-12
-    if $part = 0
-      alter @in_q[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
-    else
-      alter @ip_qb[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
-    end
-    tran 20p 12n
-    let charge_fc = charge * 1e15
-    meas tran before find v(FLAG) at=3.65n
-    meas tran after find v(FLAG) at=6.7n
-    meas tran qread find v(Q) at=11.5n
-    let got = v(xcol.xcc.xcell1.q)[length(time)-1]
-    let hit = (v(FLAG) lt half) * (time ge ts) * (time le ts + 3e-9)
-    let delay_ns = (vecmax(time * hit) - ts) * 1e9
-    if qread gt half
-      let read_q_ok = read_q_ok + 1
-    end
-    if got gt half
-      let read_cell_kept = read_cell_kept + 1
-    end
-    if before gt half | after lt half
-      echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC during a read: missed, Q $&qread V, read cell $&got V"
-      let missed_read = missed_read + 1
-    else
-      echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC during a read: flag after $&delay_ns ns, Q $&qread V, read cell $&got V"
-      if delay_ns gt worst_read
-        let worst_read = delay_ns
       end
     end
     alter @in_q[exp] = [ 0 0 1u 10p 1u 100p ]
@@ -418,14 +287,91 @@ foreach part 0 1
   end
 end
 
-* lowest codes that are clean at rest
+* Strikes during a read of word 1, which holds 1, at word-line open: 1.1 Qc and 1 pC, n-drain
+* and p-drain. RBYP bypasses the GND sensor, so the VDD sensor must see them. The read data
+* and the read cell are recorded. Then the same 1.1 Qc strikes in a read of word 1 that follows
+* a write of word 0 in the cycle before.
+reset
+alter @vclk[pulse] = [ 0 $&vd 2.95n 100p 100p 9.9n 20n ]
+alter @ven[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+alter @va0[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+alter @vclr[pwl] = [ 0 0 0.2n 0 0.3n $&vd 0.6n $&vd 0.7n 0 ]
+foreach sequence 0 1
+  if $sequence = 1
+    alter @vclk[pulse] = [ 0 $&vd 2.95n 100p 100p 9.9n 20n 2 ]
+    alter @vwe[pulse] = [ $&vd 0 12.95n 100p 100p 1u 2u ]
+    alter @vwm[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+    alter @vd[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+    alter @va0[pulse] = [ 0 $&vd 12.95n 100p 100p 1u 2u ]
+    let ts = 23.7e-9
+  else
+    let ts = 3.7e-9
+  end
+  foreach part 0 1
+    foreach size 0 1
+      if $size = 0
+        if $part = 0
+          let charge = 1.1 * qc_n
+        else
+          let charge = 1.1 * qc_p
+        end
+      else
+        let charge = 1e-12
+      end
+      if $sequence = 0 | $size = 0
+        let amp = charge / 90e-12
+        if $part = 0
+          alter @in_q[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
+        else
+          alter @ip_qb[exp] = [ 0 $&amp $&ts 10p $&ts 100p ]
+        end
+        let cycle_end = ts + 8.3e-9
+        tran 20p $&cycle_end
+        let charge_fc = charge * 1e15
+        let before = 0
+        let after = 0
+        let qread = 0
+        let t_i = ts - 0.05e-9
+        meas tran before find v(FLAG) at=$&t_i
+        let t_i = ts + 3e-9
+        meas tran after find v(FLAG) at=$&t_i
+        let t_i = ts + 7.8e-9
+        meas tran qread find v(Q) at=$&t_i
+        let got = v(xcol.xcc.xcell1.q)[length(time)-1]
+        let hit = (v(FLAG) lt half) * (time ge ts) * (time le ts + 3e-9)
+        let delay_ns = (vecmax(time * hit) - ts) * 1e9
+        if qread gt half
+          let read_q_ok = read_q_ok + 1
+        end
+        if got gt half
+          let read_cell_kept = read_cell_kept + 1
+        end
+        if before gt half | after lt half
+          echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC during a read (sequence $sequence: 0 idle before, 1 write before): missed, Q $&qread V, read cell $&got V"
+          let missed_read = missed_read + 1
+        else
+          echo "upset: strike $part (0 n-drain, 1 p-drain) of $&charge_fc fC during a read (sequence $sequence: 0 idle before, 1 write before): flag after $&delay_ns ns, Q $&qread V, read cell $&got V"
+          if delay_ns gt worst_read
+            let worst_read = delay_ns
+          end
+        end
+        alter @in_q[exp] = [ 0 0 1u 10p 1u 100p ]
+        alter @ip_qb[exp] = [ 0 0 1u 10p 1u 100p ]
+      end
+    end
+  end
+end
+
+* Lowest codes calibration can leave: one above the lowest code that is clean at rest with
+* the guard on.
 let clean_p = -1
 let clean_n = -1
-let code = 1
-while code lt 16
+let code = 0
+while code lt 15
   alterparam codep = $&code
   alterparam coden = $&code
   reset
+  alter vcal = $&vd
   tran 50p 4n
   if clean_p lt 0
     if v(xcol.xcc.firep)[length(time)-1] lt half
@@ -444,75 +390,61 @@ while code lt 16
   end
   let code = code + 1
 end
-echo "upset: lowest codes clean at rest: $&clean_p (VDD sensor), $&clean_n (GND sensor)"
+let cal_code_p = clean_p + 1
+let cal_code_n = clean_n + 1
+echo "upset: lowest codes calibration can leave: $&cal_code_p (VDD sensor), $&cal_code_n (GND sensor)"
 
-* Write tail: 16 writes of alternating data, each flipping its word, CLK edges at 5 ns + 20 ns i.
-* FLAG is read 18.3 ns after each edge and then cleared, FIRE just after each mask release.
-* Codes 0 and 1 trip at rest by design, so FIRE is already high and every cycle flags once MASK
-* falls; those runs show only that MASK holds the latch through the write. The run at the lowest
-* codes that are clean at rest is the check of the write tail.
-foreach tail 0 1 2
-  if $tail lt 2
-    alterparam codep = $tail
-    alterparam coden = $tail
-  else
-    alterparam codep = $&clean_p
-    alterparam coden = $&clean_n
+* Write tail at those codes: 16 writes of alternating data, each flipping its word, CLK edges
+* at 5 ns + 20 ns i. FLAG is read 18.3 ns after each edge and then cleared, FIRE just after each
+* mask release.
+alterparam codep = $&cal_code_p
+alterparam coden = $&cal_code_n
+reset
+alter @vclk[pulse] = [ 0 $&vd 4.95n 100p 100p 9.9n 20n 16 ]
+alter @ven[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+alter @vwe[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+alter @vwm[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
+alter @vd[pulse] = [ $&vd 0 14.95n 100p 100p 19.9n 40n ]
+alter @va0[pulse] = [ 0 $&vd 14.95n 100p 100p 19.9n 40n ]
+alter @va1[pulse] = [ 0 $&vd 34.95n 100p 100p 39.9n 80n ]
+alter @va2[pulse] = [ 0 $&vd 74.95n 100p 100p 79.9n 160n ]
+alter @va3[pulse] = [ 0 $&vd 154.95n 100p 100p 159.9n 320n ]
+alter @vclr[pwl] = [ 0 0 23.45n 0 23.55n $&vd 23.95n $&vd 24.05n 0 43.45n 0 43.55n $&vd 43.95n $&vd 44.05n 0 63.45n 0 63.55n $&vd 63.95n $&vd 64.05n 0 83.45n 0 83.55n $&vd 83.95n $&vd 84.05n 0 103.45n 0 103.55n $&vd 103.95n $&vd 104.05n 0 123.45n 0 123.55n $&vd 123.95n $&vd 124.05n 0 143.45n 0 143.55n $&vd 143.95n $&vd 144.05n 0 163.45n 0 163.55n $&vd 163.95n $&vd 164.05n 0 183.45n 0 183.55n $&vd 183.95n $&vd 184.05n 0 203.45n 0 203.55n $&vd 203.95n $&vd 204.05n 0 223.45n 0 223.55n $&vd 223.95n $&vd 224.05n 0 243.45n 0 243.55n $&vd 243.95n $&vd 244.05n 0 263.45n 0 263.55n $&vd 263.95n $&vd 264.05n 0 283.45n 0 283.55n $&vd 283.95n $&vd 284.05n 0 303.45n 0 303.55n $&vd 303.95n $&vd 304.05n 0 ]
+tran 100p 325n
+let i = 0
+while i lt 16
+  let t_i = 5e-9 + 20e-9 * i
+  let hit = (v(MASK0) gt half) * (time gt t_i) * (time lt t_i + 10e-9)
+  let t_rel = vecmax(time * hit) + 0.1e-9
+  let fire_p = 0
+  let fire_n = 0
+  let flag_now = 0
+  meas tran fire_p find v(xcol.xcc.firep) at=$&t_rel
+  meas tran fire_n find v(xcol.xcc.firen) at=$&t_rel
+  let t_i = t_i + 18.3e-9
+  meas tran flag_now find v(FLAG) at=$&t_i
+  if flag_now gt half
+    let flags = flags + 1
   end
-  reset
-  alter @vclk[pulse] = [ 0 $&vd 4.95n 100p 100p 9.9n 20n 16 ]
-  alter @ven[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
-  alter @vwe[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
-  alter @vwm[pulse] = [ $&vd $&vd 0 100p 100p 1u 2u ]
-  alter @vd[pulse] = [ $&vd 0 14.95n 100p 100p 19.9n 40n ]
-  alter @va0[pulse] = [ 0 $&vd 14.95n 100p 100p 19.9n 40n ]
-  alter @va1[pulse] = [ 0 $&vd 34.95n 100p 100p 39.9n 80n ]
-  alter @va2[pulse] = [ 0 $&vd 74.95n 100p 100p 79.9n 160n ]
-  alter @va3[pulse] = [ 0 $&vd 154.95n 100p 100p 159.9n 320n ]
-  alter @vclr[pwl] = [ 0 0 23.45n 0 23.55n $&vd 23.95n $&vd 24.05n 0 43.45n 0 43.55n $&vd 43.95n $&vd 44.05n 0 63.45n 0 63.55n $&vd 63.95n $&vd 64.05n 0 83.45n 0 83.55n $&vd 83.95n $&vd 84.05n 0 103.45n 0 103.55n $&vd 103.95n $&vd 104.05n 0 123.45n 0 123.55n $&vd 123.95n $&vd 124.05n 0 143.45n 0 143.55n $&vd 143.95n $&vd 144.05n 0 163.45n 0 163.55n $&vd 163.95n $&vd 164.05n 0 183.45n 0 183.55n $&vd 183.95n $&vd 184.05n 0 203.45n 0 203.55n $&vd 203.95n $&vd 204.05n 0 223.45n 0 223.55n $&vd 223.95n $&vd 224.05n 0 243.45n 0 243.55n $&vd 243.95n $&vd 244.05n 0 263.45n 0 263.55n $&vd 263.95n $&vd 264.05n 0 283.45n 0 283.55n $&vd 283.95n $&vd 284.05n 0 303.45n 0 303.55n $&vd 303.95n $&vd 304.05n 0 ]
-  tran 100p 325n
-  let flags = 0
-  let fires_p = 0
-  let fires_n = 0
-  let i = 0
-  while i lt 16
-    let t_i = 5e-9 + 20e-9 * i
-    let hit = (v(MASK0) gt half) * (time gt t_i) * (time lt t_i + 10e-9)
-    let t_rel = vecmax(time * hit) + 0.1e-9
-    meas tran fire_p find v(xcol.xcc.firep) at=$&t_rel
-    meas tran fire_n find v(xcol.xcc.firen) at=$&t_rel
-    let t_i = t_i + 18.3e-9
-    meas tran flag_now find v(FLAG) at=$&t_i
-    if flag_now gt half
-      let flags = flags + 1
-    end
-    if fire_p gt half
-      let fires_p = fires_p + 1
-    end
-    if fire_n gt half
-      let fires_n = fires_n + 1
-    end
-    let i = i + 1
+  if fire_p gt half
+    let fires_p = fires_p + 1
   end
-  if $tail = 2
-    echo "upset: writes at codes $&clean_p and $&clean_n: $&flags of 16 flagged, FIRE high at $&fires_p (VDD) and $&fires_n (GND) mask releases"
-    echo "tail_code_vdd = $&clean_p"
-    echo "tail_code_gnd = $&clean_n"
-    echo "tail_flags_clean = $&flags"
-    echo "tail_fire_vdd_clean = $&fires_p"
-    echo "tail_fire_gnd_clean = $&fires_n"
-  else
-    echo "upset: writes at code $tail: $&flags of 16 flagged, FIRE high at $&fires_p (VDD) and $&fires_n (GND) mask releases"
-    echo "tail_flags_code$tail = $&flags"
-    echo "tail_fire_vdd_code$tail = $&fires_p"
-    echo "tail_fire_gnd_code$tail = $&fires_n"
+  if fire_n gt half
+    let fires_n = fires_n + 1
   end
+  let i = i + 1
 end
+echo "upset: 16 flipping writes at codes $&cal_code_p and $&cal_code_n: $&flags flagged, FIRE high at $&fires_p (VDD) and $&fires_n (GND) mask releases"
+echo "tail_flags = $&flags"
 
 * figures
+echo "top_code_vdd = $&top_code_p"
+echo "top_code_gnd = $&top_code_n"
+echo "cal_code_vdd = $&cal_code_p"
+echo "cal_code_gnd = $&cal_code_n"
 echo "blind_ns = $&blind_ns"
 echo "drop_mv = $&drop_least"
-echo "drop_gnd_mv = $&rise_least"
+echo "rise_gnd_mv = $&rise_least"
 echo "kept_bits = $&kept"
 echo "read_q_ok = $&read_q_ok"
 echo "read_cell_kept = $&read_cell_kept"
@@ -520,6 +452,11 @@ if missed = 0
   echo "detect_ns = $&worst"
 else
   echo "upset: $&missed strikes missed, so detect_ns is not printed"
+end
+if missed_gnd = 0
+  echo "detect_gnd_ns = $&worst_gnd"
+else
+  echo "upset: the GND sensor alone missed $&missed_gnd p-drain strikes, so detect_gnd_ns is not printed"
 end
 if missed_read = 0
   echo "detect_read_ns = $&worst_read"

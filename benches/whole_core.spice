@@ -20,34 +20,12 @@ x1 vddc 0 clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6
 * bench clock into the core
 xclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* logic in d_cosim
-* Every port of the cosimulation wrapper is listed from its highest bit. The user data follow the
-* address, so that word k holds the nibbles k, ~k, k, ~k from the top and every column stores both
-* values. Every write is a whole word.
-.model una_bated_cal d_cosim simulation="$ROOT/build/una_bated_cal_cosim.so" delay=300p
-acal [ clk_d urst_n_d uen_d uwe_d ua3_d ua2_d ua1_d ua0_d uclr_d ua3_d ua2_d ua1_d ua0_d ~ua3_d ~ua2_d ~ua1_d
-+ ~ua0_d ua3_d ua2_d ua1_d ua0_d ~ua3_d ~ua2_d ~ua1_d ~ua0_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d
-+ uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d uwm_d fp15_d fp14_d fp13_d fp12_d fp11_d fp10_d fp9_d
-+ fp8_d fp7_d fp6_d fp5_d fp4_d fp3_d fp2_d fp1_d fp0_d fn15_d fn14_d fn13_d fn12_d fn11_d fn10_d fn9_d
-+ fn8_d fn7_d fn6_d fn5_d fn4_d fn3_d fn2_d fn1_d fn0_d
-+ ] [
-+ en_d we_d a3_d a2_d a1_d a0_d cal_d clr_d busy_d cal_fail_d d15_d d14_d d13_d d12_d d11_d d10_d
-+ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d wm15_d wm14_d wm13_d wm12_d wm11_d wm10_d
-+ wm9_d wm8_d wm7_d wm6_d wm5_d wm4_d wm3_d wm2_d wm1_d wm0_d tp63_d tp62_d tp61_d tp60_d tp59_d tp58_d
-+ tp57_d tp56_d tp55_d tp54_d tp53_d tp52_d tp51_d tp50_d tp49_d tp48_d tp47_d tp46_d tp45_d tp44_d tp43_d tp42_d
-+ tp41_d tp40_d tp39_d tp38_d tp37_d tp36_d tp35_d tp34_d tp33_d tp32_d tp31_d tp30_d tp29_d tp28_d tp27_d tp26_d
-+ tp25_d tp24_d tp23_d tp22_d tp21_d tp20_d tp19_d tp18_d tp17_d tp16_d tp15_d tp14_d tp13_d tp12_d tp11_d tp10_d
-+ tp9_d tp8_d tp7_d tp6_d tp5_d tp4_d tp3_d tp2_d tp1_d tp0_d tn63_d tn62_d tn61_d tn60_d tn59_d tn58_d
-+ tn57_d tn56_d tn55_d tn54_d tn53_d tn52_d tn51_d tn50_d tn49_d tn48_d tn47_d tn46_d tn45_d tn44_d tn43_d tn42_d
-+ tn41_d tn40_d tn39_d tn38_d tn37_d tn36_d tn35_d tn34_d tn33_d tn32_d tn31_d tn30_d tn29_d tn28_d tn27_d tn26_d
-+ tn25_d tn24_d tn23_d tn22_d tn21_d tn20_d tn19_d tn18_d tn17_d tn16_d tn15_d tn14_d tn13_d tn12_d tn11_d tn10_d
-+ tn9_d tn8_d tn7_d tn6_d tn5_d tn4_d tn3_d tn2_d tn1_d tn0_d
-+ ] una_bated_cal
+* The deck adds the logic, cosimulated together with its own sequence, as acal.
 
 * bridges with real edges
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
-aport_in [clk urst_n uen uwe ua3 ua2 ua1 ua0 uclr uwm] [clk_d urst_n_d uen_d uwe_d ua3_d ua2_d ua1_d ua0_d uclr_d uwm_d] to_logic
+aport_in [clk urst_n] [clk_d urst_n_d] to_logic
 aflag_in [ fp15 fp14 fp13 fp12 fp11 fp10 fp9 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0
 + fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + ] [ fp15_d fp14_d fp13_d fp12_d fp11_d fp10_d fp9_d fp8_d fp7_d fp6_d fp5_d fp4_d fp3_d fp2_d fp1_d fp0_d
