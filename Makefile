@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
+comma := ,
 
 CELLS := bitcell sense_vdd sense_gnd flag_latch bias precharge write_driver sense_amp
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
@@ -17,7 +18,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots clean
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean
 
 all: venv netlists logic
 
@@ -100,18 +101,26 @@ signoff: all
 macro: all
 	signoff sim signoff/una_bated.toml macro --corner tt
 
-# step threshold of both sensing cells at every code, outside CI
-threshold-sweep: $(NETLISTS)
-	@mkdir -p $(BUILD)/sweeps
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $(NETLISTS) > $(BUILD)/sweeps/cells.spice
-	sed 's|^\.lib sky130.lib.spice|.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' \
-		benches/sweeps/threshold.sp > $(BUILD)/sweeps/threshold.sp
-	cd $(BUILD)/sweeps && ngspice -b threshold.sp 2>&1 | tee threshold.log | grep -E '^(code|[0-9]+ )'
+# Threshold of every code of both sensing cells at each corner, with the upset
+# bench for the smallest drops, outside CI and through the sign-off's models
+SWEEP_CORNERS := tt ss ff sf fs
+SWEEP_JOBS ?= 4
+threshold-sweep: all
+	@rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
+	printf '%s\n' $(foreach corner,$(SWEEP_CORNERS),"threshold_vdd $(corner)" "threshold_gnd $(corner)") \
+		| xargs -P $(SWEEP_JOBS) -L 1 sh -c 'echo "sweep: $$0 at $$1"; signoff sim benches/sweeps/sweeps.toml $$0 \
+		--corner $$1 --samples 0 --out $(BUILD)/sweeps/$$0-$$1 > $(BUILD)/sweeps/$$0-$$1.log 2>&1'
+	signoff sim signoff/una_bated.toml upset --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 \
+		-j $(SWEEP_JOBS) --out $(BUILD)/sweeps/upset > $(BUILD)/sweeps/upset.log 2>&1
 
 # plots for the documents, outside CI; matplotlib goes into the build venv only here
 plots: threshold-sweep
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plots.txt
-	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps/threshold.log doc/threshold.png
+	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps doc/threshold.png
+
+# each block's shortest bench at the crossings of the range, outside CI
+crossings: all
+	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS)
 
 clean:
 	rm -rf $(BUILD)
