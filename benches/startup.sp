@@ -5,8 +5,11 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply VDD 10
 vss VSS 0 0
 
-* bias and every sensing cell of the core, held at code 15
-xbias VDD VSS VBN VBP bias
+* bias on its own branch of the supply
+vbias VDD vdd_bias 0
+xbias vdd_bias VSS VBN VBP bias
+
+* every sensing cell of the core, held at code 15
 xsv0 VDD vddv0 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep0 sense_vdd
 xsg0 VDD gndv0 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen0 sense_gnd
 xsv1 VDD vddv1 VSS VBN VSS VDD VDD VDD VDD VSS VSS firep1 sense_vdd
@@ -44,16 +47,51 @@ xsg15 VDD gndv15 VSS VBP VSS VDD VDD VDD VDD VSS VSS firen15 sense_gnd
 cvbn VBN VSS 10f
 cvbp VBP VSS 10f
 
+* one load unit on each line
+vunit_n VDD unit_n 0
+xunit_n unit_n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vunit_p unit_p VSS 0
+xunit_p unit_p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference bias on a steady supply
+* Its operating point starts from the running core, so its level does not depend on the
+* start-up circuit under test. The ramped lines must come within 5 mV of it.
+vref vdd_ref 0 {vdd}
+xref vdd_ref VSS vbn_ref vbp_ref bias
+.nodeset v(xref.n1)=0.55 v(xref.p)={vdd-0.9} v(xref.k)={vdd} v(xref.su)=0
+vref_n vdd_ref ref_n 0
+xref_n ref_n vbn_ref VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vref_p ref_p VSS 0
+xref_p ref_p vbp_ref vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 .control
 set num_threads=1
-save VDD VBN VBP
-let worst = 0
-let missing = 0
 
-* fast ramp, then the slow one
+* figures kept across both runs
+let tolerance = 0.005
+let failed = 0
+let worst = 0
+let settle_fast = -1
+let settle_slow = -1
+let bias_settled = 0
+let startup_most = 0
+
 foreach ramp 100n 100u
   alterparam ramp = $ramp
   reset
+
+  * clear this run's results first
+  let settle = -1
+  let t_vdd = -1
+  let t_out = -1
+  let reference_n = 0
+  let reference_p = 0
+  let run_failed = 0
+
+  * simulate
+  * The save list is given after every reset, because reset drops the device currents from it.
+  save VDD VBN VBP vdd_ref vbn_ref vbp_ref vbias#branch vunit_n#branch vunit_p#branch vref_n#branch vref_p#branch
+  save @m.xbias.xmk1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsl.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]
   if $ramp = 100n
     tran 2n 10u
   else
@@ -61,39 +99,89 @@ foreach ramp 100n 100u
   end
   echo "startup: ramp $ramp simulated"
   let tail = length(time) - 1
-  let vbn_end = v(VBN)[tail]
-  let vbp_end = v(VDD)[tail] - v(VBP)[tail]
 
-  * VBP is a gate voltage below VDD, so it settles when VDD - VBP does
-  let out_n = abs(v(VBN) - vbn_end) gt 0.01 * vbn_end
-  let out_p = abs(v(VDD) - v(VBP) - vbp_end) gt 0.01 * vbp_end
-  let out = (out_n + out_p) gt 0
-  let t_settle = vecmax(time * out)
+  * check that the reference runs
+  let reference_n = i(vref_n)[tail]
+  let reference_p = i(vref_p)[tail]
+  if reference_n lt 10n | reference_p lt 10n
+    echo "startup: ramp $ramp has no running reference"
+    let run_failed = 1
+  end
 
-  * At the slow corner the supply ends at 1.62 V, so the count starts within 0.5% of its end.
+  * last time either line lies outside the tolerance of the reference
+  let error_n = abs(v(VBN) - v(vbn_ref))
+  let error_p = abs(v(VDD) - v(VBP) - v(vdd_ref) + v(vbp_ref))
+  let outside = ((error_n gt tolerance) + (error_p gt tolerance)) gt 0
+  let t_out = vecmax(time * outside)
+
+  * start of the count: VDD at 1.62 V, or within 0.5% of its end where it ends there
   let v_reached = 1.62
   if v(VDD)[tail] * 0.995 lt v_reached
     let v_reached = v(VDD)[tail] * 0.995
   end
   let reached = v(VDD) ge v_reached
-  let t_vdd = vecmin(time + 1 - reached)
-  if t_vdd gt time[tail] | t_settle gt 0.9 * time[tail]
-    echo "startup: ramp $ramp gave no settling point"
-    let missing = 1
+  if vecmax(reached) lt 1
+    echo "startup: ramp $ramp never reached $&v_reached V"
+    let run_failed = 1
   else
-    let settle = (t_settle - t_vdd) * 1e6
+    let t_vdd = vecmin(time + 1 - reached)
+  end
+
+  * lines still away from the reference near the end count as never settled
+  if outside[tail] gt 0 | t_out gt 0.9 * time[tail]
+    let end_n = error_n[tail] * 1e3
+    let end_p = error_p[tail] * 1e3
+    echo "startup: ramp $ramp did not settle, VBN $&end_n mV and VDD - VBP $&end_p mV from the reference at the end"
+    let run_failed = 1
+  end
+  if run_failed = 0
+    let settle = (t_out - t_vdd) * 1e6
     if settle lt 0
       let settle = 0
     end
-    echo "startup: ramp $ramp settles $&settle us after VDD reaches $&v_reached V, VBN $&vbn_end V, VDD - VBP $&vbp_end V"
     if settle gt worst
       let worst = settle
     end
+    if $ramp = 100n
+      let settle_fast = settle
+    else
+      let settle_slow = settle
+    end
+    echo "startup: ramp $ramp settles $&settle us after VDD reaches $&v_reached V"
+  else
+    let failed = 1
   end
+
+  * levels and currents at the end of the run
+  let vbn_end = v(VBN)[tail]
+  let vbp_end = v(VBP)[tail]
+  let unit_n = i(vunit_n)[tail] * 1e9
+  let unit_p = i(vunit_p)[tail] * 1e9
+  let bias_end = i(vbias)[tail] * 1e6
+  let startup_k = abs(@m.xbias.xmk1.msky130_fd_pr__pfet_01v8[id])
+  let startup_su = abs(@m.xbias.xmsl.msky130_fd_pr__pfet_01v8[id])
+  let startup_n1 = abs(@m.xbias.xmsi.msky130_fd_pr__nfet_01v8[id])
+  let startup_end = (startup_k[tail] + startup_su[tail] + startup_n1[tail]) * 1e9
+  if $ramp = 100u
+    let bias_settled = bias_end
+  end
+  if startup_end gt startup_most
+    let startup_most = startup_end
+  end
+  echo "startup: ramp $ramp ends with VBN $&vbn_end V, VBP $&vbp_end V, load units $&unit_n nA and $&unit_p nA, bias $&bias_end uA, start-up branch $&startup_end nA"
 end
 
-if missing = 0
+* figures
+if failed = 0
   echo "settle_us = $&worst"
+  echo "settle_fast_us = $&settle_fast"
+  echo "settle_slow_us = $&settle_slow"
 end
+echo "vbn_v = $&vbn_end"
+echo "vbp_v = $&vbp_end"
+echo "unit_n_na = $&unit_n"
+echo "unit_p_na = $&unit_p"
+echo "bias_ua = $&bias_settled"
+echo "startup_na = $&startup_most"
 .endc
 .end
