@@ -53,5 +53,26 @@ xsel14 low2 high3 VSS VSS VDD VDD sel14_n sky130_fd_sc_hd__nand2_1
 xdrv14 sel14_n VSS VSS VDD VDD WL14 sky130_fd_sc_hd__inv_2
 xsel15 low3 high3 VSS VSS VDD VDD sel15_n sky130_fd_sc_hd__nand2_1
 xdrv15 sel15_n VSS VSS VDD VDD WL15 sky130_fd_sc_hd__inv_2
-.ends row_decoder
 
+* estimated wire loads, removed once the decoder is drawn
+* address pins and their complements: 15 um of met1 to two of the four predecoder gates, at 0.15 fF/um
+ca0 A0 VSS 2.3f
+ca1 A1 VSS 2.3f
+ca2 A2 VSS 2.3f
+ca3 A3 VSS 2.3f
+ca0_n a0_n VSS 2.3f
+ca1_n a1_n VSS 2.3f
+ca2_n a2_n VSS 2.3f
+ca3_n a3_n VSS 2.3f
+* word-line enable: 15 um of met1 to the four low predecoder gates
+cwlen WLEN VSS 2.3f
+* predecoder lines: 42 um of met1 along the 16 word-line drivers, beside the array's 16 rows of 2 um plus 10 um
+clow0 low0 VSS 6.3f
+clow1 low1 VSS 6.3f
+clow2 low2 VSS 6.3f
+clow3 low3 VSS 6.3f
+chigh0 high0 VSS 6.3f
+chigh1 high1 VSS 6.3f
+chigh2 high2 VSS 6.3f
+chigh3 high3 VSS 6.3f
+.ends row_decoder

@@ -91,5 +91,47 @@ xmask14 mask_window write14 VSS VSS VDD VDD MASK14 sky130_fd_sc_hd__and2_2
 xwrite15 WE WM15 VSS VSS VDD VDD write15 sky130_fd_sc_hd__and2_1
 xwec15 WLEN write15 VSS VSS VDD VDD WEC15 sky130_fd_sc_hd__and2_2
 xmask15 mask_window write15 VSS VSS VDD VDD MASK15 sky130_fd_sc_hd__and2_2
-.ends timing
 
+* estimated wire loads, removed once the timing block is drawn
+* start: 30 um of met1 to the delay line, the precharge buffer and three gates, at 0.15 fF/um
+cstart start VSS 4.5f
+* delay line: 5 um of met1 between neighbouring cells, 10 um where a net taps two branches
+cdelay1 delay1 VSS 0.75f
+cdelay2 delay2 VSS 0.75f
+cdelay3 delay3 VSS 1.5f
+cdelay4 delay4 VSS 0.75f
+cdelay5 delay5 VSS 0.75f
+cline_end line_end VSS 1.5f
+cdelay7 delay7 VSS 0.75f
+csense_start sense_start VSS 0.75f
+cdelay9 delay9 VSS 0.75f
+cbypass_end bypass_end VSS 1.5f
+cdelay11 delay11 VSS 0.75f
+cdelay12 delay12 VSS 0.75f
+cmask_end mask_end VSS 1.5f
+* enables: 3 um of met1 from each gate to its buffer, 5 um from the read inverter
+cbypass bypass VSS 0.45f
+csense sense VSS 0.45f
+cread read VSS 0.75f
+* rows of 16 per-column gates: 60 um of met1 along the row for WE, WLEN and the mask window
+cwe WE VSS 9f
+cwlen WLEN VSS 9f
+cmask_window mask_window VSS 9f
+* column write selects: 5 um of met1 to their two gates
+cwrite0 write0 VSS 0.75f
+cwrite1 write1 VSS 0.75f
+cwrite2 write2 VSS 0.75f
+cwrite3 write3 VSS 0.75f
+cwrite4 write4 VSS 0.75f
+cwrite5 write5 VSS 0.75f
+cwrite6 write6 VSS 0.75f
+cwrite7 write7 VSS 0.75f
+cwrite8 write8 VSS 0.75f
+cwrite9 write9 VSS 0.75f
+cwrite10 write10 VSS 0.75f
+cwrite11 write11 VSS 0.75f
+cwrite12 write12 VSS 0.75f
+cwrite13 write13 VSS 0.75f
+cwrite14 write14 VSS 0.75f
+cwrite15 write15 VSS 0.75f
+.ends timing
