@@ -252,7 +252,7 @@ N 1080 -340 1080 0 {}
 N 1080 0 1080 320 {}
 T {6 + 6 units: load units} 900 100 0 0 0.2 0.2 {}
 T {W=0.5 L=1 as diodes,} 900 115 0 0 0.2 0.2 {}
-T {gm sets the last 10 mV} 900 130 0 0 0.2 0.2 {}
+T {gm sets the last 40 mV} 900 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -370 0 0 {name=MDP[5:0]
 W=0.5
 L=1
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1200 370 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1160 370 0 0 {name=l22 lab=n1}
 T {VBN BOOSTER} 1380 -460 0 0 0.3 0.3 {}
 T {switches about 6 uA onto VBN while a load unit on VBN} 1340 -100 0 0 0.2 0.2 {}
-T {carries less than half the core unit (VBN 20 mV low)} 1340 -85 0 0 0.2 0.2 {}
+T {carries less than half the core unit (VBN 35 mV low at tt)} 1340 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 370 0 0 {name=MUS
 W=0.5
 L=1
@@ -341,7 +341,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 -370 0 1 {name=l25 lab=VDD}
-T {1 : 2 mirror: stops 20 mV short} 1440 -280 0 0 0.2 0.2 {}
+T {1 : 2 mirror: stops 35 mV short} 1440 -280 0 0 0.2 0.2 {}
 N 1460 -370 1500 -370 {}
 N 1500 -370 1540 -370 {}
 N 1500 -370 1500 -320 {}
@@ -425,7 +425,7 @@ T {switch, small gate} 1710 -180 0 0 0.2 0.2 {}
 T {for a fast turn-off} 1710 -165 0 0 0.2 0.2 {}
 T {VBP BOOSTER} 1840 -460 0 0 0.3 0.3 {}
 T {switches about 6 uA off VBP while a load unit on VBP} 2080 -130 0 0 0.2 0.2 {}
-T {carries less than half the core unit (VBP 20 mV high)} 2080 -115 0 0 0.2 0.2 {}
+T {carries less than half the core unit (VBP 45 mV high at tt)} 2080 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -370 0 0 {name=MQS
 W=0.5
 L=1
@@ -474,7 +474,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2040 370 0 1 {name=l35 lab=VSS}
-T {1 : 2 mirror: stops 20 mV short} 1880 440 0 0 0.2 0.2 {}
+T {1 : 2 mirror: stops 45 mV short} 1880 440 0 0 0.2 0.2 {}
 N 1920 370 1960 370 {}
 N 1960 370 2000 370 {}
 N 1960 370 1960 320 {}

@@ -1,7 +1,7 @@
 * bias_load: sensor bias start-up into 8 pF lines, fast and slow supply ramps
 
 .param ramp=100n
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply VDD 10
 vss VSS 0 0
 
@@ -22,28 +22,44 @@ xunit_n unit_n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.
 vunit_p unit_p VSS 0
 xunit_p unit_p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference bias on a steady supply
-* Its operating point starts from the running core, so its level does not depend on the
-* start-up circuit under test. The ramped lines must come within 5 mV of it.
-vref vdd_ref 0 {vdd}
-xref vdd_ref VSS vbn_ref vbp_ref bias
-.nodeset v(xref.n1)=0.55 v(xref.p)={vdd-0.9} v(xref.k)={vdd} v(xref.su)=0
-vref_n vdd_ref ref_n 0
-xref_n ref_n vbn_ref VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-vref_p ref_p VSS 0
-xref_p ref_p vbp_ref vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* running state for the operating point
+* The operating point at the full supply starts from the running core, so the level that the
+* ramped lines must reach does not depend on the start-up circuit under test.
+.nodeset v(xbias.n1)=0.55 v(xbias.p)={vdd-0.9} v(xbias.k)={vdd} v(xbias.su)=0
 
 .control
 set num_threads=1
 
-* figures kept across both runs
+* Vectors that outlive an analysis are made before the first one, so that they stay in the
+* const plot.
 let tolerance = 0.005
+let vbn_ref = 0
+let drop_ref = 0
+let reference_n = 0
+let reference_p = 0
+let settle = -1
+let t_vdd = -1
+let t_out = -1
+let run_failed = 0
 let failed = 0
 let worst = 0
 let settle_fast = -1
 let settle_slow = -1
 let bias_settled = 0
 let startup_most = 0
+
+* running levels of this bias at the full supply
+save VDD VBN VBP vunit_n#branch vunit_p#branch
+op
+let vbn_ref = v(VBN)
+let drop_ref = v(VDD) - v(VBP)
+let reference_n = i(vunit_n) * 1e9
+let reference_p = i(vunit_p) * 1e9
+echo "bias_load: running bias at the full supply: VBN $&vbn_ref V, VDD - VBP $&drop_ref V, load units $&reference_n nA and $&reference_p nA"
+if reference_n lt 10 | reference_p lt 10
+  echo "bias_load: the bias does not run at the full supply"
+  let failed = 1
+end
 
 foreach ramp 100n 100u
   alterparam ramp = $ramp
@@ -53,13 +69,11 @@ foreach ramp 100n 100u
   let settle = -1
   let t_vdd = -1
   let t_out = -1
-  let reference_n = 0
-  let reference_p = 0
   let run_failed = 0
 
   * simulate
   * The save list is given after every reset, because reset drops the device currents from it.
-  save VDD VBN VBP vdd_ref vbn_ref vbp_ref vbias#branch vunit_n#branch vunit_p#branch vref_n#branch vref_p#branch
+  save VDD VBN VBP vbias#branch vunit_n#branch vunit_p#branch
   save @m.xbias.xmk1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsl.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]
   if $ramp = 100n
     tran 2n 10u
@@ -69,17 +83,9 @@ foreach ramp 100n 100u
   echo "bias_load: ramp $ramp simulated"
   let tail = length(time) - 1
 
-  * check that the reference runs
-  let reference_n = i(vref_n)[tail]
-  let reference_p = i(vref_p)[tail]
-  if reference_n lt 10n | reference_p lt 10n
-    echo "bias_load: ramp $ramp has no running reference"
-    let run_failed = 1
-  end
-
-  * last time either line lies outside the tolerance of the reference
-  let error_n = abs(v(VBN) - v(vbn_ref))
-  let error_p = abs(v(VDD) - v(VBP) - v(vdd_ref) + v(vbp_ref))
+  * last time either line lies outside the tolerance of the running level
+  let error_n = abs(v(VBN) - vbn_ref)
+  let error_p = abs(v(VDD) - v(VBP) - drop_ref)
   let outside = ((error_n gt tolerance) + (error_p gt tolerance)) gt 0
   let t_out = vecmax(time * outside)
 
@@ -96,11 +102,11 @@ foreach ramp 100n 100u
     let t_vdd = vecmin(time + 1 - reached)
   end
 
-  * lines still away from the reference near the end count as never settled
+  * lines still away from the running level near the end count as never settled
   if outside[tail] gt 0 | t_out gt 0.9 * time[tail]
     let end_n = error_n[tail] * 1e3
     let end_p = error_p[tail] * 1e3
-    echo "bias_load: ramp $ramp did not settle, VBN $&end_n mV and VDD - VBP $&end_p mV from the reference at the end"
+    echo "bias_load: ramp $ramp did not settle, VBN $&end_n mV and VDD - VBP $&end_p mV from the running level at the end"
     let run_failed = 1
   end
   if run_failed = 0
