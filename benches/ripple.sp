@@ -68,7 +68,7 @@ run
 let supply = v(vddb)[0]
 let half = supply / 2
 let t_end = time[length(time) - 1]
-meas tran done_level find v(done) at=$&t_end
+let done_level = v(done)[length(time) - 1]
 if done_level < 0.5
   echo "ripple: the sequence never ended; BUSY stayed high"
   quit
