@@ -36,7 +36,8 @@ end
 * Calibrate hot (1), then cold (0). Each search step clears the flags, reads word 0 (holding 0) and word 1 (holding 1) with CAL
 * high and samples FP and FN 15 ns after the second read, as the calibration logic does. A
 * sensor that tripped steps its code, one that did not is finished and keeps one code more as
-* margin. A sensor still tripping at code 14 ends at 15.
+* margin. A VDD sensor still tripping at code 14 ends at 15, a GND sensor still tripping at
+* code 9 ends at 10, as the logic's top codes.
 foreach hot 1 0
   if $hot = 1
     let vd = 1.98
@@ -87,9 +88,9 @@ foreach hot 1 0
         let done_n = 1
         let cn = cn + 1
       else
-        if cn = 14
+        if cn = 9
           let done_n = 1
-          let cn = 15
+          let cn = 10
         else
           let cn = cn + 1
         end

@@ -1,6 +1,10 @@
 // una-bated calibration logic
 
-module una_bated_cal (
+module una_bated_cal #(
+    // Highest code at which each sensor type still flags a 1.1 Qc strike at every corner
+    parameter logic [3:0] VDD_TOP_CODE = 4'd15,
+    parameter logic [3:0] GND_TOP_CODE = 4'd10
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        EN,
@@ -25,8 +29,6 @@ module una_bated_cal (
 );
 
     localparam int SENSORS = 32;
-    localparam logic [3:0] LAST_SEARCH_CODE = 4'd14;
-    localparam logic [3:0] TOP_CODE = 4'd15;
     localparam logic [15:0] PATTERN_WORD0 = 16'h5555;
     localparam logic [15:0] PATTERN_WORD1 = 16'hAAAA;
 
@@ -66,6 +68,10 @@ module una_bated_cal (
 
     assign tripped = {FN, FP};
 
+    function automatic logic [3:0] top_code(input int s);
+        return (s < SENSORS / 2) ? VDD_TOP_CODE : GND_TOP_CODE;
+    endfunction
+
     always_comb begin
         for (int s = 0; s < SENSORS; s++) begin
             step_code[s] = code[s];
@@ -74,15 +80,16 @@ module una_bated_cal (
             if (!done[s]) begin
                 if (!tripped[s]) begin
                     step_done[s] = 1'b1;
-                end else if (code[s] == LAST_SEARCH_CODE) begin
-                    step_code[s] = TOP_CODE;
+                end else if (code[s] == top_code(s) - 4'd1) begin
+                    // Tripped below the top code: park there and report the failure
+                    step_code[s] = top_code(s);
                     step_done[s] = 1'b1;
                     step_failed[s] = 1'b1;
                 end else begin
                     step_code[s] = code[s] + 4'd1;
                 end
             end
-            final_code[s] = (step_code[s] == TOP_CODE) ? TOP_CODE : step_code[s] + 4'd1;
+            final_code[s] = (step_code[s] == top_code(s)) ? top_code(s) : step_code[s] + 4'd1;
         end
     end
 

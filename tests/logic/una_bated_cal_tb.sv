@@ -108,7 +108,7 @@ module una_bated_cal_tb;
     end
 
     task automatic run_case(input string name, input int clean [SENSORS]);
-        int expect_code, got;
+        int expect_code, got, top;
         logic expect_fail;
         $display("case %s", name);
         clean_code = clean;
@@ -144,8 +144,9 @@ module una_bated_cal_tb;
 
         expect_fail = 1'b0;
         for (int s = 0; s < SENSORS; s++) begin
-            expect_code = (clean[s] >= 15) ? 15 : clean[s] + 1;
-            if (clean[s] >= 15) expect_fail = 1'b1;
+            top = (s < 16) ? 15 : 10;
+            expect_code = (clean[s] >= top) ? top : clean[s] + 1;
+            if (clean[s] >= top) expect_fail = 1'b1;
             got = int'(trim_of(s));
             check(got == expect_code,
                   $sformatf("sensor %0d clean from %0d ends at code %0d (got %0d)", s, clean[s], expect_code, got));
@@ -181,6 +182,11 @@ module una_bated_cal_tb;
     int clean [SENSORS];
 
     initial begin
+        // The GND sensors stop their search at code 10, the VDD sensors at 15
+        foreach (clean[s]) clean[s] = 9;
+        run_case("every sensor clean from code 9", clean);
+        foreach (clean[s]) clean[s] = 10;
+        run_case("every sensor clean from code 10", clean);
         foreach (clean[s]) clean[s] = 13;
         run_case("every sensor clean from code 13", clean);
         foreach (clean[s]) clean[s] = 14;
