@@ -1,8 +1,5 @@
 * threshold_vdd: VDD sensor threshold per code, guard, rail and replica, charge budget
 
-* smallest VDDV drop of a 1.1 Qc upset at this corner in mV (upset bench), for the charge budget
-.param drop_least=79
-
 vsupply vdd_dc VSS {vdd}
 vstep vdd_st vdd_dc pwl(0 0 1 0)
 vripple VDD vdd_st sin(0 0 10meg)
@@ -88,12 +85,15 @@ save VDD vddv_a vddv_b fire_a xa.det xa.vrep i(vdetb) i(vcella)
 foreach name vd half level code b0 b1 b2 b3 low high rest step q amp fire drop mv gmv
 + det_rest steady i_cell rest_a rest_r lev_a lev_r t_rail t_rep tau_rail tau_rep tau_pct
 + c_rail q_small q_det i_rest qf c_det det15 det_trip trip_step ratio code_cal thr15
-+ freq fires res res_fc worst_fc n t_rec t_fall release q_up va0 vr0 va_end vr_end
++ freq fires res res_fc worst_fc n t_rec t_fall release q_up va0 vr0 va_end vr_end drop_least
   let $name = 0
 end
 let vd = @vsupply[dc]
 let half = vd / 2
 let code_cal = -1
+
+* smallest VDDV drop of a 1.1 Qc upset in mV (upset bench, ss), for the charge budget
+let drop_least = 95
 
 * Operating point: xb is held at the rest level of det
 echo "threshold_vdd: operating point at code 0"
@@ -241,7 +241,7 @@ alter @iramp[pwl] = [ 0 0 1 0 ]
 
 * Charge budget at code 15: the charge that the sense branch of xb delivers to det within
 * 2 ns of a pull that drops VDDV by drop_least, against twice the node's charge at the trip
-let q = @drop_least[value] * 1e-3 * c_rail * 1e-15
+let q = drop_least * 1e-3 * c_rail * 1e-15
 let amp = q / 90e-12
 alter @ib[exp] = [ 0 $&amp 1n 10p 1n 100p ]
 tran 10p 3.2n
