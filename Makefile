@@ -3,11 +3,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
+comma := ,
 
 CELLS := bitcell sense_vdd sense_gnd flag_latch bias precharge write_driver sense_amp
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/una_bated_cal.sv rtl/una_bated_cal_cosim.sv
 COSIM := $(BUILD)/una_bated_cal_cosim.so
+BENCH_LOGIC := $(BUILD)/macro_bench.so $(BUILD)/ripple_bench.so
 # every configuration in signoff/, but not the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,7 +18,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots clean
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean
 
 all: venv netlists logic
 
@@ -41,7 +43,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch | $(BUILD)/home/.xschem
 		--tcl 'set undo_type memory' -o $(abspath $(@D)) $(abspath $<) > $(BUILD)/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*, see $(BUILD)/netlist/$*.log"; rm -f $@; exit 1; }
 
-logic: $(COSIM)
+logic: $(COSIM) $(BENCH_LOGIC)
 
 # build the logic for d_cosim. vlnggen names its output after a source ending
 # in .v, so a .sv top comes out as .so. Verilator sorts ports by width only, so
@@ -57,6 +59,21 @@ $(COSIM): $(RTL)
 	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen/_obj_dir/outputs.h | xargs)" = "$(COSIM_OUTPUTS)" \
 		|| { echo "d_cosim output order differs from rtl/una_bated_cal_cosim.sv"; exit 1; }
 	cp $(BUILD)/vlnggen/.so $@
+
+# The whole-core benches cosimulate the logic together with their own
+# sequence, because ngspice loads only one Verilator model per run.
+BENCH_INPUTS := control_in fp fn
+macro_OUTPUTS := control_out d wm tp_63_48 tp_47_32 tp_31_16 tp_15_0 tn_63_48 tn_47_32 tn_31_16 tn_15_0
+ripple_OUTPUTS := control_out ripple_out d wm tp_63_48 tp_47_32 tp_31_16 tp_15_0 tn_63_48 tn_47_32 tn_31_16 tn_15_0
+$(BUILD)/%_bench.so: benches/drivers/%_bench.sv benches/drivers/%_driver.sv rtl/una_bated_cal.sv
+	@rm -rf $(BUILD)/vlnggen-$* && mkdir -p $(BUILD)/vlnggen-$*
+	cd $(BUILD)/vlnggen-$* && ngspice vlnggen -- -y ../../rtl -y ../../benches/drivers ../../$< > vlnggen.log 2>&1
+	@test -f $(BUILD)/vlnggen-$*/.so || { echo "vlnggen built nothing, see $(BUILD)/vlnggen-$*/vlnggen.log"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen-$*/_obj_dir/inputs.h | xargs)" = "$(BENCH_INPUTS)" \
+		|| { echo "d_cosim input order of $* differs from benches/drivers/$*_bench.sv"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' $(BUILD)/vlnggen-$*/_obj_dir/outputs.h | xargs)" = "$($*_OUTPUTS)" \
+		|| { echo "d_cosim output order of $* differs from benches/drivers/$*_bench.sv"; exit 1; }
+	cp $(BUILD)/vlnggen-$*/.so $@
 
 # quick self-checking test of the calibration logic in Verilator
 logic-test: $(BUILD)/logic-test/una_bated_cal_tb
@@ -84,18 +101,26 @@ signoff: all
 macro: all
 	signoff sim signoff/una_bated.toml macro --corner tt
 
-# step threshold of both sensing cells at every code, outside CI
-threshold-sweep: $(NETLISTS)
-	@mkdir -p $(BUILD)/sweeps
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $(NETLISTS) > $(BUILD)/sweeps/cells.spice
-	sed 's|^\.lib sky130.lib.spice|.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' \
-		benches/sweeps/threshold.sp > $(BUILD)/sweeps/threshold.sp
-	cd $(BUILD)/sweeps && ngspice -b threshold.sp 2>&1 | tee threshold.log | grep -E '^(code|[0-9]+ )'
+# Threshold of every code of both sensing cells at each corner, with the upset
+# bench for the smallest drops, outside CI and through the sign-off's models
+SWEEP_CORNERS := tt ss ff sf fs
+SWEEP_JOBS ?= 4
+threshold-sweep: all
+	@rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
+	printf '%s\n' $(foreach corner,$(SWEEP_CORNERS),"threshold_vdd $(corner)" "threshold_gnd $(corner)") \
+		| xargs -P $(SWEEP_JOBS) -L 1 sh -c 'echo "sweep: $$0 at $$1"; signoff sim benches/sweeps/sweeps.toml $$0 \
+		--corner $$1 --samples 0 --out $(BUILD)/sweeps/$$0-$$1 > $(BUILD)/sweeps/$$0-$$1.log 2>&1'
+	signoff sim signoff/una_bated.toml upset --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 \
+		-j $(SWEEP_JOBS) --out $(BUILD)/sweeps/upset > $(BUILD)/sweeps/upset.log 2>&1
 
 # plots for the documents, outside CI; matplotlib goes into the build venv only here
 plots: threshold-sweep
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plots.txt
-	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps/threshold.log doc/threshold.png
+	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps doc/threshold.png
+
+# each block's shortest bench at the crossings of the range, outside CI
+crossings: all
+	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS)
 
 clean:
 	rm -rf $(BUILD)
