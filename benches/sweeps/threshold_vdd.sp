@@ -4,6 +4,7 @@ vsupply vdd_dc VSS {vdd}
 vstep vdd_st vdd_dc pwl(0 0 1 0)
 vripple VDD vdd_st sin(0 0 10meg)
 vss VSS 0 0
+btemp temp_c VSS v=temper
 xbias VDD VSS VBN VBP bias
 
 * Two sensors on columns of their own. FIRE of xa is watched, while det of xb is held at
@@ -59,6 +60,14 @@ xnwb VSS vddv_b sky130_fd_pr__model__parasitic__diode_pd2nw area=67 perim=87
 .ic v(xbc4.q)={vdd*0} v(xbc4.qb)={vdd*1} v(xbc5.q)={vdd*1} v(xbc5.qb)={vdd*0} v(xbc6.q)={vdd*0} v(xbc6.qb)={vdd*1} v(xbc7.q)={vdd*1} v(xbc7.qb)={vdd*0}
 .ic v(xbc8.q)={vdd*0} v(xbc8.qb)={vdd*1} v(xbc9.q)={vdd*1} v(xbc9.qb)={vdd*0} v(xbc10.q)={vdd*0} v(xbc10.qb)={vdd*1} v(xbc11.q)={vdd*1} v(xbc11.qb)={vdd*0}
 .ic v(xbc12.q)={vdd*0} v(xbc12.qb)={vdd*1} v(xbc13.q)={vdd*1} v(xbc13.qb)={vdd*0} v(xbc14.q)={vdd*0} v(xbc14.qb)={vdd*1} v(xbc15.q)={vdd*1} v(xbc15.qb)={vdd*0}
+.nodeset v(xac0.q)={vdd*0} v(xac0.qb)={vdd*1} v(xac1.q)={vdd*1} v(xac1.qb)={vdd*0} v(xac2.q)={vdd*0} v(xac2.qb)={vdd*1} v(xac3.q)={vdd*1} v(xac3.qb)={vdd*0}
+.nodeset v(xac4.q)={vdd*0} v(xac4.qb)={vdd*1} v(xac5.q)={vdd*1} v(xac5.qb)={vdd*0} v(xac6.q)={vdd*0} v(xac6.qb)={vdd*1} v(xac7.q)={vdd*1} v(xac7.qb)={vdd*0}
+.nodeset v(xac8.q)={vdd*0} v(xac8.qb)={vdd*1} v(xac9.q)={vdd*1} v(xac9.qb)={vdd*0} v(xac10.q)={vdd*0} v(xac10.qb)={vdd*1} v(xac11.q)={vdd*1} v(xac11.qb)={vdd*0}
+.nodeset v(xac12.q)={vdd*0} v(xac12.qb)={vdd*1} v(xac13.q)={vdd*1} v(xac13.qb)={vdd*0} v(xac14.q)={vdd*0} v(xac14.qb)={vdd*1} v(xac15.q)={vdd*1} v(xac15.qb)={vdd*0}
+.nodeset v(xbc0.q)={vdd*0} v(xbc0.qb)={vdd*1} v(xbc1.q)={vdd*1} v(xbc1.qb)={vdd*0} v(xbc2.q)={vdd*0} v(xbc2.qb)={vdd*1} v(xbc3.q)={vdd*1} v(xbc3.qb)={vdd*0}
+.nodeset v(xbc4.q)={vdd*0} v(xbc4.qb)={vdd*1} v(xbc5.q)={vdd*1} v(xbc5.qb)={vdd*0} v(xbc6.q)={vdd*0} v(xbc6.qb)={vdd*1} v(xbc7.q)={vdd*1} v(xbc7.qb)={vdd*0}
+.nodeset v(xbc8.q)={vdd*0} v(xbc8.qb)={vdd*1} v(xbc9.q)={vdd*1} v(xbc9.qb)={vdd*0} v(xbc10.q)={vdd*0} v(xbc10.qb)={vdd*1} v(xbc11.q)={vdd*1} v(xbc11.qb)={vdd*0}
+.nodeset v(xbc12.q)={vdd*0} v(xbc12.qb)={vdd*1} v(xbc13.q)={vdd*1} v(xbc13.qb)={vdd*0} v(xbc14.q)={vdd*0} v(xbc14.qb)={vdd*1} v(xbc15.q)={vdd*1} v(xbc15.qb)={vdd*0}
 
 * set inputs of the flag latches
 xla fire_a VSS VSS VDD VDD la_out sky130_fd_sc_hd__inv_1
@@ -78,7 +87,7 @@ iramp xa.det VSS pwl(0 0 1 0)
 .control
 set num_threads=1
 option noinit
-save VDD vddv_a vddv_b fire_a xa.det xa.vrep i(vdetb) i(vcella)
+save VDD vddv_a vddv_b fire_a xa.det xa.vrep i(vdetb) i(vcella) temp_c
 
 * Vectors that outlive a run are made before the first analysis, so that they stay in the
 * const plot.
@@ -86,20 +95,34 @@ foreach name vd half level code b0 b1 b2 b3 low high rest step q amp fire drop m
 + det_rest steady i_cell rest_a rest_r lev_a lev_r t_rail t_rep tau_rail tau_rep tau_pct
 + c_rail q_small q_det i_rest qf c_det det15 det_trip trip_step ratio code_cal thr15
 + freq fires res res_fc worst_fc n t_rec t_fall release q_up va0 vr0 va_end vr_end drop_least
++ thr15_static t_rec2 release2
   let $name = 0
 end
 let vd = @vsupply[dc]
 let half = vd / 2
 let code_cal = -1
 
-* smallest VDDV drop of a 1.1 Qc upset in mV (upset bench, ss), for the charge budget
-let drop_least = 95
 
 * Operating point: xb is held at the rest level of det
 echo "threshold_vdd: operating point at code 0"
 op
 let det_rest = v(xa.det)
 alter vforce dc = $&det_rest
+
+* Smallest VDDV drop of a 1.1 Qc upset in mV for the charge budget, as the upset bench measured
+* it at the corner of the same supply and temperature
+let drop_least = 124
+if vd lt 1.7
+  if v(temp_c) lt 0
+    let drop_least = 95
+  else
+    let drop_least = 109
+  end
+end
+if vd gt 1.9
+  let drop_least = 162
+end
+echo "budget_drop_target_mv = $&drop_least"
 
 * Steady drop, and the rail and replica time constants from a 20 mV supply step, each to
 * 63% of its own settled step, since the array's leakage takes part of the rail's at 125 C
@@ -259,16 +282,44 @@ let ratio = qf / (2 * c_det * trip_step * 1e-3)
 echo "charge_ratio = $&ratio"
 alter @ib[exp] = [ 0 0 1n 10p 1n 100p ]
 
-* FIRE release at code 15: from the rail's return to within the threshold to FIRE falling
+* Static threshold at code 15: the smallest pull that raises FIRE within 20 ns, so that the drop
+* has settled into the rail's recovery
+echo "threshold_vdd: static threshold at code 15"
+let low = 0
+let high = 40e-15
+let mv = 0
+let step = 0
+while step lt 8
+  let q = (low + high) / 2
+  let amp = q / 90e-12
+  alter @ia[exp] = [ 0 $&amp 1n 10p 1n 100p ]
+  tran 20p 21n
+  if vecmax(v(fire_a)) gt half
+    let high = q
+    let mv = (v(vddv_a)[0] - vecmin(v(vddv_a))) * 1000
+  else
+    let low = q
+  end
+  let step = step + 1
+end
+let thr15_static = mv
+echo "thr_static_c15_mv = $&thr15_static"
+
+* FIRE release at code 15 after a drop of twice the 2 ns threshold: from the rail's return to
+* within the static threshold to FIRE falling, and from its return to within the 2 ns threshold
 let q = 2 * thr15 * 1e-3 * c_rail * 1e-15
 let amp = q / 90e-12
 alter @ia[exp] = [ 0 $&amp 1n 10p 1n 100p ]
 tran 20p 60n
-let lev_a = rest_a - thr15 * 1e-3
+let lev_a = rest_a - thr15_static * 1e-3
 meas tran t_rec when v(vddv_a)=lev_a rise=1
+let lev_a = rest_a - thr15 * 1e-3
+meas tran t_rec2 when v(vddv_a)=lev_a rise=1
 meas tran t_fall when v(fire_a)=half fall=1
 let release = (t_fall - t_rec) * 1e9
+let release2 = (t_fall - t_rec2) * 1e9
 echo "fire_release_ns = $&release"
+echo "fire_release_thr2ns_ns = $&release2"
 alter @ia[exp] = [ 0 0 1n 10p 1n 100p ]
 
 * Ripple of 100 mV pp at 10, 50 and 200 MHz and a 100 mV step in 100 ps, at the code that
