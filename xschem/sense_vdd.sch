@@ -115,9 +115,8 @@ C {lab_pin.sym} 740 -850 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 660 -850 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 300 -780 0 0 {name=l15 lab=VDDV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -650 0 0 {name=CR model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
-T {6.5x6.5: with CSR and CG} 830 -660 0 0 0.15 0.15 {}
-T {on vrep the replica's tau} 830 -642 0 0 0.15 0.15 {}
-T {matches VDDV's} 830 -624 0 0 0.15 0.15 {}
+T {6.5x6.5: replica load with} 830 -660 0 0 0.15 0.15 {}
+T {CSR and CG on vrep} 830 -642 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -600 0 0 {name=l16 lab=VSS}
 C {lab_wire.sym} 720 -600 0 0 {name=l17 lab=vrep}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -330 3 0 {name=CSR model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
@@ -229,7 +228,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {minimum lvt cascode:} 1950 -720 0 0 0.15 0.15 {}
-T {det 1.3 to 1.9 fF} 1950 -702 0 0 0.15 0.15 {}
+T {keeps det near 1.7 fF} 1950 -702 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 -700 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1940 -700 0 1 {name=l28 lab=VSS}
 C {lab_wire.sym} 1300 -700 0 0 {name=l29 lab=vb}
@@ -358,8 +357,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {leaker L8: tens} 1600 -520 0 0 0.15 0.15 {}
-T {of Mohm onto vg} 1600 -502 0 0 0.15 0.15 {}
+T {leaker L8: slow} 1600 -520 0 0 0.15 0.15 {}
+T {DC path onto vg} 1600 -502 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1660 -560 0 0 {name=l43 lab=VSS}
 T {reference tail:} 1100 -180 0 0 0.15 0.15 {}
 T {5 units} 1100 -162 0 0 0.15 0.15 {}
@@ -620,6 +619,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+T {second diode} 2090 -535 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2090 -540 0 1 {name=l87 lab=VDD}
 C {lab_wire.sym} 2010 -700 0 0 {name=l88 lab=vfa}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -560 0 0 {name=MCM
@@ -713,8 +713,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {sink, about} 2380 -540 0 0 0.15 0.15 {}
-T {one unit} 2380 -522 0 0 0.15 0.15 {}
+T {lvt sink on VBN:} 2380 -540 0 0 0.15 0.15 {}
+T {sets the trip} 2380 -522 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2380 -600 0 0 {name=l101 lab=VBN}
 C {lab_pin.sym} 2440 -550 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 2460 -600 0 1 {name=l103 lab=VSS}
@@ -752,6 +752,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+T {buffer, minimum} 2660 -830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=MI1N
 W=0.42
 L=0.15
@@ -766,6 +767,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
+T {lvt: turns on} 2650 -540 0 0 0.15 0.15 {}
+T {early as o rises} 2650 -522 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -750 0 0 {name=MI2P
 W=0.84
 L=0.15
@@ -796,6 +799,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {minimum} 2870 -540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2720 -800 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 2740 -750 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 2880 -800 0 0 {name=l110 lab=VDD}
