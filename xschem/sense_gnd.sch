@@ -1094,3 +1094,48 @@ N 2400 -120 2420 -120 {}
 N 2260 -190 2400 -190 {}
 N 2460 -190 2540 -190 {}
 C {lab_pin.sym} 2540 -190 0 1 {name=l130 lab=FIRE}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=MQR
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 320 -620 320 -510 {}
+N 320 -450 320 -420 {}
+C {lab_pin.sym} 320 -420 0 0 {name=lqMQRv lab=VSS}
+C {lab_pin.sym} 280 -480 0 0 {name=lqMQRg lab=gb}
+N 320 -480 340 -480 {}
+C {lab_pin.sym} 340 -480 0 1 {name=lqMQRb lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -480 0 0 {name=MQS
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 520 -680 520 -510 {}
+N 520 -450 520 -420 {}
+C {lab_pin.sym} 520 -420 0 0 {name=lqMQSv lab=VSS}
+C {lab_pin.sym} 480 -480 0 0 {name=lqMQSg lab=gb}
+N 520 -480 540 -480 {}
+C {lab_pin.sym} 540 -480 0 1 {name=lqMQSb lab=VDD}
+T {clamps: lvt W1 L0.35, a tenth of the pair.} 260 -400 0 0 0.15 0.15 {}
+T {When a code trips, the detector node runs to} 260 -382 0 0 0.15 0.15 {}
+T {the rail and the sense source would follow it;} 260 -364 0 0 0.15 0.15 {}
+T {they hold each source near rest, so a code that} 260 -346 0 0 0.15 0.15 {}
+T {tripped recovers in tens of ns, not microseconds} 260 -328 0 0 0.15 0.15 {}

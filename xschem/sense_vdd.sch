@@ -1028,3 +1028,53 @@ N 2840 -680 2840 -600 {}
 N 2880 -720 2880 -680 {}
 N 2880 -680 2880 -630 {}
 N 2880 -680 2960 -680 {}
+N 2120 -300 2320 -300 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -360 0 0 {name=MQR
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 -330 600 -300 {}
+N 600 -390 600 -410 {}
+C {lab_pin.sym} 600 -410 0 0 {name=lqMQRd lab=VDD}
+N 560 -360 540 -360 {}
+C {lab_pin.sym} 540 -360 0 0 {name=lqMQRg lab=vg}
+N 600 -360 620 -360 {}
+C {lab_pin.sym} 620 -360 0 1 {name=lqMQRb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -360 0 0 {name=MQS
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 -330 2320 -300 {}
+N 2320 -390 2320 -410 {}
+C {lab_pin.sym} 2320 -410 0 0 {name=lqMQSd lab=VDD}
+N 2280 -360 2260 -360 {}
+C {lab_pin.sym} 2260 -360 0 0 {name=lqMQSg lab=vg}
+N 2320 -360 2340 -360 {}
+C {lab_pin.sym} 2340 -360 0 1 {name=lqMQSb lab=VSS}
+T {clamp: W0.42 L1, a tenth of MDR; holds sr near} 630 -460 0 0 0.15 0.15 {}
+T {rest like MQS, so both branches lose alike} 630 -442 0 0 0.15 0.15 {}
+T {clamp: W0.42 L1, a tenth of MDS. When a} 2400 -420 0 0 0.15 0.15 {}
+T {code trips, det falls and ss would follow} 2400 -402 0 0 0.15 0.15 {}
+T {it to ground; the clamp holds ss near rest,} 2400 -384 0 0 0.15 0.15 {}
+T {so the code recovers in tens of ns, not} 2400 -366 0 0 0.15 0.15 {}
+T {microseconds} 2400 -348 0 0 0.15 0.15 {}
