@@ -56,9 +56,6 @@ bstrike x1.xcol15.xcc.xcell15.q 0 i = 50e-15 / 90e-12 * (v(strike_rise) - v(stri
 * run time of the whole core. The usual trtol of 7 gave the same macro figures
 * as a trtol of 3 in 28% less time.
 set xtrtol=7
-* A relative tolerance of 2e-3 cut the macro run at tt from 1073 s to 722 s of
-* analysis; the figures were compared with the default on the same design.
-option reltol=2e-3
 save v(vddc) v(busy) v(cal_fail) v(en) v(strike) v(done) v(x1.xcol15.xcc.vddv) i(vcore)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)

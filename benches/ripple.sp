@@ -56,9 +56,6 @@ vbench vddb vddc 0
 * run time of the whole core. The usual trtol of 7 gave the same macro figures
 * as a trtol of 3 in 28% less time.
 set xtrtol=7
-* A relative tolerance of 2e-3 cut the macro run at tt from 1073 s to 722 s of
-* analysis; the figures were compared with the default on the same design.
-option reltol=2e-3
 save v(vddb) v(busy) v(cal_fail) v(en) v(clr) v(done)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 save v(flag8) v(flag9) v(flag10) v(flag11) v(flag12) v(flag13) v(flag14) v(flag15)

@@ -1031,7 +1031,7 @@ N 2880 -680 2960 -680 {}
 N 2120 -300 2320 -300 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -360 0 0 {name=MQR
 W=0.42
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1052,7 +1052,7 @@ N 600 -360 620 -360 {}
 C {lab_pin.sym} 620 -360 0 1 {name=lqMQRb lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -360 0 0 {name=MQS
 W=0.42
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1071,10 +1071,10 @@ N 2280 -360 2260 -360 {}
 C {lab_pin.sym} 2260 -360 0 0 {name=lqMQSg lab=vg}
 N 2320 -360 2340 -360 {}
 C {lab_pin.sym} 2340 -360 0 1 {name=lqMQSb lab=VSS}
-T {clamp: W0.42 L1, a tenth of MDR; holds sr near} 630 -460 0 0 0.15 0.15 {}
+T {clamp: W0.42 L8, as MQS; holds sr near} 630 -460 0 0 0.15 0.15 {}
 T {rest like MQS, so both branches lose alike} 630 -442 0 0 0.15 0.15 {}
-T {clamp: W0.42 L1, a tenth of MDS. When a} 2400 -420 0 0 0.15 0.15 {}
-T {code trips, det falls and ss would follow} 2400 -402 0 0 0.15 0.15 {}
-T {it to ground; the clamp holds ss near rest,} 2400 -384 0 0 0.15 0.15 {}
-T {so the code recovers in tens of ns, not} 2400 -366 0 0 0.15 0.15 {}
-T {microseconds} 2400 -348 0 0 0.15 0.15 {}
+T {clamp: W0.42 L8, long so that it takes little} 2400 -420 0 0 0.15 0.15 {}
+T {of the tail at rest. When a code trips, det} 2400 -402 0 0 0.15 0.15 {}
+T {falls and ss would follow it to ground; the} 2400 -384 0 0 0.15 0.15 {}
+T {clamp holds ss near rest, so the code recovers} 2400 -366 0 0 0.15 0.15 {}
+T {in hundreds of ns, not microseconds} 2400 -348 0 0 0.15 0.15 {}
