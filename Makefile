@@ -90,9 +90,9 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then show what is still open. A whole-core run
-# holds about 4 GB, mostly the kit's per-instance models, so at most five run at
-# once on a 24 GB machine.
-SIGNOFF_JOBS ?= 5
+# holds 4.2 to 4.6 GB, mostly the kit's per-instance models, so at most four run
+# at once on a 23 GB machine (five would need about 22 GB).
+SIGNOFF_JOBS ?= 4
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

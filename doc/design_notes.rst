@@ -30,6 +30,83 @@ A code that tripped at rest collapsed the detector source
 The GND sensor does not see n-drain strikes
    An n-drain strike on the node holding 1 draws its charge from VDDV through the cell's pull-up, and GNDV moves by about -5 mV (upset bench, ``drop_gnd_mv``). The GND sensor is kept for p-drain strikes and for the read bypass; the VDD sensor covers every upset.
 
+VDD sensing cell
+----------------
+
+The second VDD sensor compares VDDV with a replica rail. A series pfet (W 0.42, L 1) and an identical replica pfet feed VDDV and the replica rail, whose MIM load stands for the column's rail capacitance. Equal 7 x 7 um MIM capacitors couple VDDV onto the sense detector's source and the replica onto the reference detector's source and onto both detector gates, so supply ripple and steps move gate and source alike. The detectors are source-driven nfets (W 1, L 0.25) behind minimum lvt cascodes, and a self-cascoded PMOS mirror of L 1 copies the reference current into the detector node. The tails are identical units (W 0.42, L 2.5 on VBN), and the trim bits add 1/4, 1/2, 1 and 2 units to the reference tail (the fractions as series stacks); CAL adds half a unit to the sense tail. The first stage is a pfet against a VBN sink, followed by two inverters to FIRE. The cell has 63 devices. Figures below are from ``signoff sim benches/sweeps/sweeps.toml threshold_vdd --corner C``.
+
+Release 1's VDD sensor tripped at rest hot and missed cold
+   Its detector node rested 39 to 43 mV below VDD at ff, fs and 125 C, where the lvt first stage already conducted 166 to 229 nA against a sink of two units, so every sensor ended calibration in CAL_FAIL. At ss and sf its gate bias (the supply less one PMOS VGS) was only 0.53 to 0.58 V, the tail left saturation, and the thresholds came out at 88 to 97 mV against drops of 79 and 86 mV. Its rest balance was a ratio of unlike devices (L 6 into L 0.62) that moved by 1.06 e-folds over the corners and 2.3 e-folds under 3 sigma of mismatch, against a trim span of 1.04. The new cell balances counts of identical units at equal drain-source voltage, and its codes 0 to 4 trip at rest and 5 and above stay clean at every corner.
+
+The first rebuilt cell was too slow at code 15
+   The first rebuilt cell (80 devices) had a detector node of 2.0 to 2.6 fF that had to fall 0.4 to 0.65 V before its first stage tripped, while a 150 nA branch delivers 1.3 to 2.4 fC in 2 ns. Its threshold within 2 ns at code 15 was 114 to 136 mV, and the upset bench missed 1.1 Qc n-drain strikes at ss and sf. The present cell has a node of 1.6 to 1.9 fF and stronger branches. Its threshold within 2 ns at code 15 is 84.9 mV at tt, 86.8 at ss, 88.7 at ff, 80.9 at sf and 105.0 at fs, and at code 8 (where calibration ends in the column bench) 75.9, 78.9, 73.6, 74.8 and 87.8 mV.
+
+FIRE still outlasts the rail by 12 to 15 ns
+   FIRE falls 13.5 ns after VDDV is back within the static threshold at tt, 13.4 at ss, 13.5 at ff, 11.6 at sf and 14.7 at fs, against 10 ns. After an upset the detector node is pulled to about 0.2 V and then recharges only with the small excess of the mirror current over the sense current. Four changes were tried at fs and rejected: a lower clamp on the detector node (12.4 to 13.4 ns, threshold up by 11 to 14 mV), that clamp switched on by FIRE (threshold up to 134 to 137 mV), an extra sink on the first stage's output enabled by FIRE (FIRE chattered for 1 to 3 ns), and a narrower node clamp (1 ns gained). A release within 10 ns needs a faster recovery of the detector node that does not depend on FIRE. The macro bench clears 40 ns after its upset, so the release does not set the flag again there.
+
+The charge budget is not met
+   At the smallest drop the sense branch delivers 2.55 fC in 2 ns at tt against 1.71 fC needed for twice the node's capacitance times the trip step (ratio 1.49), 1.3 at ss, 1.6 at ff, 1.0 at sf and 0.66 at fs, against the ratio of 2 that design-review finding 10 asks for. The replica's time constant differs from the rail's by 6.6 to 13.5% (10% asked), and the guard at code 15 is only 2.4 to 6.5 mV.
+
+A tripped code took microseconds to recover
+   The first whole-core macro run with both rebuilt cells ended calibration in CAL_FAIL at tt with every flag standing. The column benches had found the codes with a fresh operating point at each step, but the logic steps the codes of a running cell. When a code trips, the detector node runs to the rail and the sense source follows it (the VDD sensor's source to 0.05 V from 0.24 V, the GND sensor's to 1.78 V from about 0.9 V), and its 100 to 160 fF coupling capacitor then recharges with the few nA left between the branches. A step from code 0 to a clean code took 650 ns to clear FIRE in the VDD sensor and more than 900 ns in the GND sensor (a column transient with the codes stepped at 100 ns, CAL high), against the 60 ns of a search step. A clamp on each source (an nfet of W 0.42, L 1 from VDD for the VDD sensor, an lvt pfet of W 1, L 0.35 to VSS for the GND sensor, a tenth of the detector, with its twin on the reference source) holds the source near rest. The same step then cleared FIRE after 155 ns (VDD) and 104 ns (GND), and the whole-core calibration at tt ended after 36 cycles at codes 10 (VDD) and 9 (GND) without CAL_FAIL (diagnostic copy of the macro deck, cut at 1.15 us).
+
+GND sensing cell
+----------------
+
+The second GND sensor compares GNDV with a replica rail through a source-driven lvt PMOS pair (W 10, L 0.35) on tails of 25 identical units, and the trim moves units between the tails at constant total current. It has 70 devices and draws about 0.6 uA at tt. The threshold sweep and the GND-only upsets below are from ``signoff sim benches/sweeps/sweeps.toml threshold_gnd``, ``upset_gnd`` and ``gnd_rail`` at each corner.
+
+Release 1's GND sensor never flagged by itself
+   Its load drew 66 nA against 110 nA planned and its detector 104 nA against 67 nA, because a W of 1.1 um falls in another model bin than the devices it was ratioed to. Its thresholds ran from 94 to 281 mV across the codes, against a p-drain rise of 142 mV at tt. The new cell is built from units of one size at equal drain-source voltage, so its rest balance is a count of units.
+
+The GND sensor's signal is a spike and a short plateau
+   A p-drain strike of more than about 2 Qc lifts the struck node above VDDV, and the excess charge circulates through the junction. GNDV then sees a spike of about 50 ps and a plateau of 45 to 60 mV. Near 1.1 Qc the cell flips slowly and GNDV rises by 155 to 196 mV. Larger p-drain strikes therefore give smaller rises than 1.1 Qc, so the GND sensor is judged alone on 1.1 Qc strikes (``detect_gnd_alone``), and the VDD sensor flags the larger ones through the n-well.
+
+A PMOS driven at its source is slower than expected
+   The kit's pfets give about 40 mV per e-fold of current at tt when driven at the source, and 46 to 62 mV at 125 C, against 31 to 35 mV for an NMOS. The lvt pair of W 10, L 0.35 was the best case found.
+
+A leakage copy on the replica removes the read-bypass settling at 125 C
+   With the array leaking 250 to 290 nA, GNDV rests at 17 to 29 mV, and each time RBYP falls it climbs back from zero over about 10 ns. The replica carries copies of the 16 cells' off devices (gates on the replica, as in the cells), so it rests within 1.6 mV of GNDV and rises alike. The detector node moves less than 13 mV after an access at fs.
+
+The first stage's load sets when FIRE ends
+   With a W 2, L 0.9 load the first stage's output recovered over about 20 ns after the detector node fell back, and FIRE lasted 35 ns. A W 2, L 0.55 load ends FIRE 5 to 9 ns after the rail recovers at tt and ff (18 ns at ss, 13 ns at sf), raises the trip to 0.50 to 0.73 V, and draws current only while FIRE is high.
+
+The code that still detects is 10
+   The threshold within 2 ns at codes 8, 10 and 15 is 126, 145 and 214 mV at tt, 115, 131 and 190 mV at ss, 148, 173 and 254 mV at ff, 103, 121 and 187 mV at sf, and 285, 302 and 364 mV at fs, against the smallest GNDV rise of a 1.1 Qc p-drain strike of 183, 155, 196, 186 and 139 mV. Code 15 is above the rise at tt, ss and ff, so the logic stops the GND sensors' search at code 10 (``GND_TOP_CODE``) and raises CAL_FAIL beyond it, and the upset bench runs the GND sensor at code 10. Calibration leaves code 8 at every corner (lowest clean code with the guard on is 7).
+
+The sense source needs headroom above the first stage's trip at fs
+   At fs the lvt pair sits only about 0.6 V above ground while the first stage trips at 0.66 V. As the detector node rises, the cascode drags the pair's drain up and the sense current collapses, so the 2 ns threshold is 285 mV at code 8. Biasing the gates from a local copy of VBP, or an lvt cascode, moved fs but lost more at tt and ss. The GND sensor alone misses 1.1 Qc strikes at fs, which stands in the pending list.
+
+Flag latch
+----------
+
+The flag latch was redrawn with wires. Its reset pulse from the rising edge of CLR lasts 0.30 ns at tt (0.23 to 0.48 ns over the corners), and a set reaches FLAG 0.12 to 0.24 ns after FIRE (``latch_check`` sweep).
+
+Bias
+----
+
+The bias is a beta multiplier in weak inversion: four core PMOS units (W 0.5, L 2) on each side and nfet units of W 0.5, L 4 in a 4 : 32 ratio over a 315 kohm res_high_po, about 76 nA a load unit at tt. Six core PMOS units feed a VBN diode of six nfet load units, six core nfet units a VBP diode of six pfet load units. Each line has a booster that connects a limiter of about 6 uA while the line is under-biased. The lines are designed for 8 pF each, and the bias draws 1.58 uA at tt.
+
+The start-up branch never turned off
+   Release 1 pulled its start-up node up through two pfets of L 20 against four nfet units, which could not pull the node below 1.13 V at tt, so the branch drew 264 nA at tt and 408 nA at ff for good, and the L 20 devices stopped the model check at ss. The start-up is now a latch: a core unit pulls its node high once the core runs, and an inverter then turns off the injection device. After start-up the branch draws 1.6 to 53 pA over the corners and crossings (startup bench, ``startup_na``). No device is longer than L 8.
+
+Wide devices did not follow their units
+   A single-finger pfet of W 40, L 2 carried 0.63 uA, where 80 units of W 0.5, L 2 at the same gate voltage carry 5.1 uA at tt, which is the kit's narrow-width effect on the threshold. Every ratio device is now made of fingers of the unit width or of vector instances of the unit.
+
+A pfet follower could not pre-charge VBP at both temperature ends
+   At -40 C and 1.62 V the follower's replica left its sink under 40 mV of headroom, and at 125 C the lvt replica sat in triode and the follower carried up to five times its replica's current. Both lines now use boosters.
+
+Boosters overshot during the start-up injection
+   While the injection drives the core the boosters' references run far above their normal value, and VBP fell 180 mV below its level at tt. The boosters are held off until the latch lets go.
+
+VDD less VBP followed the slow ramp at ff
+   With nfet units of L 2, VDD - VBP moved 6 mV between 1.62 V and 1.98 V at ff, which delayed settling on the 100 us ramp to about 4.5 us. Units of L 4 hold the move to 4 mV.
+
+The start-up check must see a bias that never starts
+   The startup bench first solves the operating point of the same bias at the full supply, started in its running state by a nodeset, and the ramped lines must come within 5 mV of that level. A run that never gets there prints no settle_us. An earlier version compared against a second copy of the bias, whose own mismatch draw put it 5 to 16 mV away, and three of four samples at tt failed for that reason alone. With the injection device's gate tied low the bench prints no settle_us. The lines settle in 0.85 us at tt, 2.04 us at ss, 0.81 us at ff, 0.91 us at sf and 0.96 us at fs on the fast ramp (``signoff sim signoff/una_bated.toml startup --corner C``).
+
+Read access is judged on the far column
+   The access bench simulates one column with its decoder, timing and bias. Each word line is a 16-segment RC of 4 ohm and 0.68 fF a column (4.5 um of minimum metal1), and the other 15 columns' access devices sit on the line in three groups of five. read_ns agrees with the whole core within 1% at tt and ss, and the bench runs in about 35 s instead of about 3 minutes. It gives 1.80 ns at tt, 2.90 at ss, 1.38 at ff, 2.78 at sf and 2.18 at fs (``signoff sim signoff/una_bated.toml access --corner C``).
+
 Thresholds
 ----------
 
