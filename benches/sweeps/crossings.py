@@ -40,6 +40,23 @@ CROSSINGS = [
 ]
 
 ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
+FIGURE = re.compile(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)")
+
+
+def threshold_summary(output):
+    """Lowest code that stays clean and the thresholds at codes 8 and 15, from a sweep's figure line."""
+    for line in output.splitlines():
+        if ": " in line and "thr_c" in line:
+            figures = dict(FIGURE.findall(line.split(": ", 1)[1]))
+            codes = sorted(int(name[5:7]) for name in figures if re.fullmatch(r"thr_c\d\d_mv", name))
+            if not codes:
+                return None
+            parts = [f"lowest clean code {codes[0]}"]
+            for code in (8, 15):
+                value = figures.get(f"thr_c{code:02d}_mv")
+                parts.append(f"code {code} {float(value):.1f} mV" if value else f"code {code} trips at rest")
+            return ", ".join(parts)
+    return None
 
 
 def run(block, bench, samples, crossing, corner, settings):
@@ -57,6 +74,10 @@ def run(block, bench, samples, crossing, corner, settings):
         match = ROW.match(line.strip())
         if match:
             rows.append((match.group(1), match.group(2), match.group(3)))
+    if not rows and bench.startswith("threshold"):
+        summary = threshold_summary(result.stdout)
+        if summary:
+            rows.append(("(threshold per code)", "figures only, no row", summary))
     if not rows:
         rows.append(("(none)", f"no verdict, exit code {result.returncode}", f"see build/crossings/{tag}.log"))
     return block, bench, crossing, rows

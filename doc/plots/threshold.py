@@ -11,18 +11,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?:\.\.[-+0-9.eE]+)?(?:,|$)")
+RUN_LOG = re.compile(r"^(\w+) ?= ?([-+0-9.eE]+)$")
 
 
-def read_figures(path):
-    """Figures of each bench and corner from the summary lines that signoff sim prints."""
+def read_figures(sweeps):
+    """Figures of each bench and corner from the run logs that signoff sim leaves under spec/BENCH/CORNER."""
     figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = SUMMARY.match(line.strip())
-        if match and match.group(2) in CORNERS:
-            values = {name: float(value) for name, value in FIGURE.findall(match.group(3))}
-            figures.setdefault((match.group(1), match.group(2)), {}).update(values)
+    for log in sorted(Path(sweeps).glob("**/spec/*/*/run.log")):
+        bench, corner = log.parent.parent.name, log.parent.name
+        if corner not in CORNERS:
+            continue
+        values = figures.setdefault((bench, corner), {})
+        for line in log.read_text(errors="replace").splitlines():
+            match = RUN_LOG.match(line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
     return figures
 
 
@@ -34,9 +37,7 @@ def thresholds(figures, prefix):
 
 def main(sweeps, png_path):
     sweeps = Path(sweeps)
-    figures = {}
-    for log in sorted(sweeps.glob("*.log")):
-        figures.update(read_figures(log))
+    figures = read_figures(sweeps)
     cells = [("threshold_vdd", "VDD sensor", "drop_mv"), ("threshold_gnd", "GND sensor", "rise_gnd_mv")]
     plot, axes = plt.subplots(1, 2, figsize=(9, 3.8), dpi=100, sharey=True)
     for axis, (bench, title, drop_name) in zip(axes, cells):
@@ -52,13 +53,13 @@ def main(sweeps, png_path):
             drop = figures.get(("upset", corner), {}).get(drop_name)
             if drop is None:
                 raise SystemExit(f"{sweeps}: no upset {drop_name} at {corner}")
-            axis.axhline(0.6 * drop, color=colour, linestyle=":", linewidth=0.8)
+            axis.axhline(drop, color=colour, linestyle=":", linewidth=0.8)
         axis.set_title(title)
         axis.set_xlabel("trim code")
         axis.set_xticks(range(0, 16, 3))
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("threshold (mV)")
-    axes[0].legend(fontsize=7, title="solid: guard off\ndashed: guard on\ndotted: 60% of the\nsmallest upset drop",
+    axes[0].legend(fontsize=7, title="solid: guard off\ndashed: guard on\ndotted: smallest\n1.1 Qc upset drop",
                    title_fontsize=6)
     plot.tight_layout()
     plot.savefig(png_path)
