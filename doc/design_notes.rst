@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first circuit was built, with its cause and its fix. Figures are from the schematic at tt (1.8 V, 25 C) unless a note names another corner, and each names the bench that gave it.
+These notes keep each design failure met while the circuits were built, with its cause and its fix. Figures are from the schematic at tt (1.8 V, 25 C) unless a note names another corner, and each names the bench that gave it. The first sections keep the sensing cells of the first release, which the second release replaced.
 
-Sensing cells
--------------
+First sensing cells
+-------------------
 
 The first sensing cells did not detect
    The first ``sense_vdd`` and ``sense_gnd`` coupled the rail step onto a ratioed detector node through a capacitor. The upset bench saw no flag at code 15 for 1.1 Qc. The rail recovered through the fast series device (the plan's 0.25 ns time constant) in about 0.13 ns above the threshold, while the detector, at about 0.5 uA, needed close to 1 ns to move its node by the inverter's trip step. The charge it could move in that time was well under 1 fC. The fix was the redesign below.
@@ -39,7 +39,7 @@ Release 1's VDD sensor tripped at rest hot and missed cold
    Its detector node rested 39 to 43 mV below VDD at ff, fs and 125 C, where the lvt first stage already conducted 166 to 229 nA against a sink of two units, so every sensor ended calibration in CAL_FAIL. At ss and sf its gate bias (the supply less one PMOS VGS) was only 0.53 to 0.58 V, the tail left saturation, and the thresholds came out at 88 to 97 mV against drops of 79 and 86 mV. Its rest balance was a ratio of unlike devices (L 6 into L 0.62) that moved by 1.06 e-folds over the corners and 2.3 e-folds under 3 sigma of mismatch, against a trim span of 1.04. The new cell balances counts of identical units at equal drain-source voltage, and its codes 0 to 4 trip at rest and 5 and above stay clean at every corner.
 
 The first rebuilt cell was too slow at code 15
-   The first rebuilt cell (80 devices) had a detector node of 2.0 to 2.6 fF that had to fall 0.4 to 0.65 V before its first stage tripped, while a 150 nA branch delivers 1.3 to 2.4 fC in 2 ns. Its threshold within 2 ns at code 15 was 114 to 136 mV, and the upset bench missed 1.1 Qc n-drain strikes at ss and sf. The present cell has a node of 1.6 to 1.9 fF and stronger branches. Its threshold within 2 ns at code 15 is 84.9 mV at tt, 86.8 at ss, 88.7 at ff, 80.9 at sf and 105.0 at fs, and at code 8 (where calibration ends in the column bench) 75.9, 78.9, 73.6, 74.8 and 87.8 mV.
+   The first rebuilt cell (80 devices) had a detector node of 2.0 to 2.6 fF that had to fall 0.4 to 0.65 V before its first stage tripped, while a 150 nA branch delivers 1.3 to 2.4 fC in 2 ns. Its threshold within 2 ns at code 15 was 114 to 136 mV, and the upset bench missed 1.1 Qc n-drain strikes at ss and sf. The cell that followed has a node of 1.6 to 1.9 fF and stronger branches. Before the source clamps described below, its threshold within 2 ns at code 15 was 84.9 mV at tt, 86.8 at ss, 88.7 at ff, 80.9 at sf and 105.0 at fs, and at code 8 75.9, 78.9, 73.6, 74.8 and 87.8 mV.
 
 FIRE still outlasts the rail by 12 to 15 ns
    FIRE falls 13.5 ns after VDDV is back within the static threshold at tt, 13.4 at ss, 13.5 at ff, 11.6 at sf and 14.7 at fs, against 10 ns. After an upset the detector node is pulled to about 0.2 V and then recharges only with the small excess of the mirror current over the sense current. Four changes were tried at fs and rejected: a lower clamp on the detector node (12.4 to 13.4 ns, threshold up by 11 to 14 mV), that clamp switched on by FIRE (threshold up to 134 to 137 mV), an extra sink on the first stage's output enabled by FIRE (FIRE chattered for 1 to 3 ns), and a narrower node clamp (1 ns gained). A release within 10 ns needs a faster recovery of the detector node that does not depend on FIRE. The macro bench clears 40 ns after its upset, so the release does not set the flag again there.
@@ -48,7 +48,7 @@ The charge budget is not met
    At the smallest drop the sense branch delivers 2.55 fC in 2 ns at tt against 1.71 fC needed for twice the node's capacitance times the trip step (ratio 1.49), 1.3 at ss, 1.6 at ff, 1.0 at sf and 0.66 at fs, against the ratio of 2 that design-review finding 10 asks for. The replica's time constant differs from the rail's by 6.6 to 13.5% (10% asked), and the guard at code 15 is only 2.4 to 6.5 mV.
 
 A tripped code took microseconds to recover
-   The first whole-core macro run with both rebuilt cells ended calibration in CAL_FAIL at tt with every flag standing. The column benches had found the codes with a fresh operating point at each step, but the logic steps the codes of a running cell. When a code trips, the detector node runs to the rail and the sense source follows it (the VDD sensor's source to 0.05 V from 0.24 V, the GND sensor's to 1.78 V from about 0.9 V), and its 100 to 160 fF coupling capacitor then recharges with the few nA left between the branches. A step from code 0 to a clean code took 650 ns to clear FIRE in the VDD sensor and more than 900 ns in the GND sensor (a column transient with the codes stepped at 100 ns, CAL high), against the 60 ns of a search step. A clamp on each source (an nfet of W 0.42, L 1 from VDD for the VDD sensor, an lvt pfet of W 1, L 0.35 to VSS for the GND sensor, a tenth of the detector, with its twin on the reference source) holds the source near rest. The same step then cleared FIRE after 155 ns (VDD) and 104 ns (GND), and the whole-core calibration at tt ended after 36 cycles at codes 10 (VDD) and 9 (GND) without CAL_FAIL (diagnostic copy of the macro deck, cut at 1.15 us).
+   The first whole-core macro run with both rebuilt cells ended calibration in CAL_FAIL at tt with every flag standing. The column benches had found the codes with a fresh operating point at each step, but the logic steps the codes of a running cell. When a code trips, the detector node runs to the rail and the sense source follows it (the VDD sensor's source to 0.05 V from 0.24 V, the GND sensor's to 1.78 V from about 0.9 V), and its 100 to 160 fF coupling capacitor then recharges with the few nA left between the branches. A step from code 0 to a clean code took 650 ns to clear FIRE in the VDD sensor and more than 900 ns in the GND sensor (a column transient with the codes stepped at 100 ns, CAL high), against the 60 ns of a search step. A clamp on each source, with its twin on the reference source, holds the source near rest. With a VDD clamp of W 0.42, L 1 from VDD and a GND clamp of an lvt pfet of W 1, L 0.35 to VSS, the same step cleared FIRE after 155 ns (VDD) and 104 ns (GND), and the whole-core calibration at tt ended after 36 cycles at codes 10 (VDD) and 9 (GND) without CAL_FAIL (diagnostic copy of the macro deck, cut at 1.15 us). Those clamps were not a tenth of the detectors, as sized: the long clamp has a lower threshold than the detector of L 0.25, took a large share of the tail at rest and raised the VDD sensor's code 15 threshold from 84.9 to 117.6 mV and the GND sensor's code 10 threshold from 145 to 167 mV (threshold sweeps at tt). A VDD clamp of L 8 gives 108 mV at code 15 and clears the step after 193 ns; at L 4, 107 mV and 154 ns. Weaker GND clamps (L 1 or L 2) kept the GND sensor's thresholds (143 mV at code 10) but did not clear the step within 500 ns. The cells keep the L 8 VDD clamp and the L 0.35 GND clamp, and the macro at tt then calibrates in 36 cycles with no false flag and flags its upset after 0.89 ns (``signoff sim signoff/una_bated.toml macro --corner tt``).
 
 GND sensing cell
 ----------------
@@ -106,6 +106,30 @@ The start-up check must see a bias that never starts
 
 Read access is judged on the far column
    The access bench simulates one column with its decoder, timing and bias. Each word line is a 16-segment RC of 4 ohm and 0.68 fF a column (4.5 um of minimum metal1), and the other 15 columns' access devices sit on the line in three groups of five. read_ns agrees with the whole core within 1% at tt and ss, and the bench runs in about 35 s instead of about 3 minutes. It gives 1.80 ns at tt, 2.90 at ss, 1.38 at ff, 2.78 at sf and 2.18 at fs (``signoff sim signoff/una_bated.toml access --corner C``).
+
+Calibration
+-----------
+
+Each sensor type stops its search at its own top code
+   The logic first searched every sensor up to code 14 and parked a sensor still tripping there at 15 with CAL_FAIL. The GND sensor detects a 1.1 Qc p-drain strike only up to about code 10 (see the GND sensing cell), so a GND sensor finished above 10 would leave its column blind to p-drain strikes. The logic now takes ``VDD_TOP_CODE`` (15) and ``GND_TOP_CODE`` (10) as parameters: a sensor still tripping one code below its top is parked at the top with CAL_FAIL, and the margin step never passes the top. The logic test checks sensors first clean at 9, 10, 13, 14 and 15 against both tops (``make logic-test``). The upset bench runs the GND sensor at code 10 and the VDD sensor at 15, and the drift bench's search stops at the same codes.
+
+Column searches with a fresh operating point found codes too low
+   The upset and drift benches step the trim of one column with a ``reset`` before each step, so each code starts from its own operating point. The logic steps the codes of running cells, which must first recover from the tripped state of the code before. At tt the column benches find code 8 (VDD) and 7 (GND), and the whole-core calibration 10 and 9 with the first source clamps (diagnostic copy of the macro deck). The benches keep the fresh operating point, which finds the most sensitive codes, so their write-tail and false-flag checks are the harsher case; the codes that the drift bench finds at each end are lower than the logic would leave.
+
+Simulation of the whole core
+----------------------------
+
+The macro and ripple sequences come from the logic
+   The benches drive the whole core from a SystemVerilog sequence (``benches/drivers``) compiled into the same Verilator model as the calibration logic. Two d_cosim instances, each its own Verilator model, crashed ngspice on loading the second, because both export the same symbols. The sequence waits for BUSY to fall, so a centred calibration shortens every run, and the run stops at the sequence's DONE (``stop when``) without a resume.
+
+The start-up pulls are switches
+   The storage nodes start from 2 kohm pulls to their rails opened by a voltage-controlled switch 5 ps after the start (``benches/core_start.py``). Each Newton iteration of the whole core took about a tenth less time than with the earlier fading behavioural sources.
+
+A coarser relative tolerance changed a macro figure
+   With ``reltol=2e-3`` the macro run at tt took 780 s of analysis against 1073 s, and the ripple run 674 s against 984 s, with the same ripple figures. But the macro at tt then gave errors = 1 (column 15 still flagged after the clear), against errors = 0 with the default tolerance on the same netlists, so the benches keep the default.
+
+Four whole-core runs at once
+   A whole-core run with the rebuilt sensing cells holds 4.2 to 4.6 GB, so the sign-off runs four jobs at once on the 23 GB machine (``SIGNOFF_JOBS``).
 
 Thresholds
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed twice before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in either review. Rows 1 to 10 come from the first review and rows 11 to 13 from the second. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
+The plan of the macro was reviewed twice before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in either review. Rows 1 to 10 come from the first review and rows 11 to 13 from the second. A third round reviewed the revised sensing plan with a short deck of the planned detector; its findings follow in a table of their own, under the review's numbers, and a last table traces each failure measured on the first release to the bench that now covers it. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -70,10 +70,90 @@ The plan of the macro was reviewed twice before any circuit was designed. The re
    * - 12
      - Trims are found once at power-up and never checked at another temperature. In weak inversion a threshold set by a current ratio scales with absolute temperature, so codes found hot can sit too close to the read disturbance when cold.
      - serious
-     - None yet. The drift is not budgeted and no bench calibrates at one temperature and reads at another. The case stands in the pending list.
-     - Not covered yet.
+     - The drift bench calibrates one column at one end of the range and uses the codes at the other. Its rows (drift_no_false_alarm, drift_detect) carry the mismatch samples of the other mismatch rows.
+     - drift bench: trims found at 125 C and 1.98 V, reads under 100 mV pp ripple at 10, 50 and 200 MHz at -40 C and 1.62 V (false_flags); trims found at -40 C and 1.62 V, 1.1 Qc n-drain and p-drain strikes at 125 C and 1.98 V (detect_ns).
    * - 13
      - A BUSY that resets to 0 would read low for the two cycles of the reset synchroniser, so a user who waits for BUSY low could start while calibration has not begun.
      - serious
      - BUSY resets to 1 while RST_N is low and stays high until the calibration ends.
      - Logic quick test: BUSY high at every clock edge while RST_N is low, and BUSY falls only after the calibration writes and search reads.
+
+Revised sensing plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A 79 mV drop at code 15 moves only about 0.4 fC into a detector node of a few fF in 2 ns, and a node resting at VDD leaves the mirror in triode.
+     - serious
+     - A minimum cascode isolates a node of 1.6 to 1.9 fF, clamped off the rail. The charge budget is printed by the threshold sweep at every corner (design notes, VDD sensing cell); it is not met.
+     - upset bench at the highest code calibration can leave (VDD 15, GND 10), guard off, every corner: detect_ns, drop_mv, rise_gnd_mv.
+   * - 11
+     - A 100 mV supply step in 100 ps delivers more charge to the detector node than an upset, through the mirror's large gate.
+     - serious
+     - The replica is coupled onto the detector gates through a capacitor matched to the source coupling, with a slow leaker for its DC.
+     - ripple bench: a supply step of 100 mV in 100 ps at the start of a read and back at the next, false_flags_step, every corner.
+   * - 12
+     - The trim does not close once code 15 is judged hot and with 3 sigma of mismatch, and each mV of read disturbance costs about 3 mV of trim.
+     - serious
+     - The logic stops each sensor type's search at the highest code that still detects (VDD 15, GND 10) and raises CAL_FAIL beyond it. The tails are units of one size, so the balance is a count of units.
+     - logic test (top codes), upset bench at those codes, drift bench, detect_mismatch and no_false_alarm_mismatch.
+   * - 13
+     - A write, then a read of another word of the same column with an upset: MASK ending four rail time constants after the write leaves the upset inside the mask at ss.
+     - serious
+     - A fast PMOS driven by the write enable bypasses VDDV while the word line is open; MASK falls about 1 ns after the word line closes (0.94 ns at tt, 1.64 ns at ss).
+     - upset bench: a write then a read strike in the next cycle (detect_read_ns), and strikes at 0.5 ns before and 0.1, 0.5, 1 and 2 ns after the release of MASK, n-drain and p-drain.
+
+Failures measured on the first release
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Failure
+     - Now covered by
+   * - 1
+     - The VDD sensor tripped at rest at ff, fs and 125 C.
+     - threshold_vdd sweep: codes 0 to 4 trip at rest and 5 and above stay clean at every corner; macro and ripple benches: false_flags at every corner.
+   * - 2
+     - At ss and sf the detector's gate bias left the tail out of saturation and the upset was missed.
+     - upset bench at every corner at the top codes: detect_ns, detect_read_ns.
+   * - 3
+     - The rest balance was a ratio of unlike devices, beyond the trim's span over corners and mismatch.
+     - Both cells balance counts of identical units. threshold sweeps (lowest clean code at every corner), ripple and upset mismatch samples.
+   * - 4
+     - The reference did not track VDDV under ripple and supply steps.
+     - ripple bench: false_flags, false_flags_step, false_flags_200mv at every corner and under mismatch; threshold_vdd prints the ripple and step charge at the detector.
+   * - 5
+     - sense_gnd never flagged by itself.
+     - upset bench: detect_gnd_ns, the GND sensor's own latch output for idle 1.1 Qc p-drain strikes (row detect_gnd_alone).
+   * - 6
+     - FIRE stayed high 32 to 35 ns after an upset.
+     - macro bench: the clear 40 ns after the upset (errors); threshold_vdd and latch_check sweeps print the release after the rail's recovery.
+   * - 7
+     - The guard was smaller than the step residue at ss.
+     - ripple bench: false_flags_step at every corner; threshold sweeps print the guard per code.
+   * - 8
+     - The bias start-up branch never turned off, and the bias settled in 15.2 us at ff.
+     - startup bench: settle_us on both ramps at every corner, against the running bias's own level; startup_na after start-up.
+   * - 9
+     - Trim units made with m shared one mismatch draw.
+     - Every unit is a vector instance; the mismatch rows draw each unit on its own.
+   * - 10
+     - Leaf schematics were grids of devices joined by labels.
+     - sense_vdd, sense_gnd and flag_latch are drawn with wires; the other leaves follow in the next release.
+   * - 11
+     - The threshold sweep used its own .lib call, and the startup bench measured settling against its own final value.
+     - threshold_vdd and threshold_gnd run through ``signoff sim`` (``make threshold-sweep``); the startup bench checks VBN and VBP against the running bias.
+   * - 12
+     - A p-drain strike shortly after MASK fell, after a write of the same column, was flagged more than 3 ns after its start.
+     - upset bench: strikes swept across the release of MASK, and a write then a read strike in the next cycle (detect_ns, detect_read_ns).
