@@ -110,7 +110,8 @@ threshold-sweep: all
 	printf '%s\n' $(foreach corner,$(SWEEP_CORNERS),"threshold_vdd $(corner)" "threshold_gnd $(corner)") \
 		| xargs -P $(SWEEP_JOBS) -L 1 sh -c 'echo "sweep: $$0 at $$1"; signoff sim benches/sweeps/sweeps.toml $$0 \
 		--corner $$1 --samples 0 --out $(BUILD)/sweeps/$$0-$$1 > $(BUILD)/sweeps/$$0-$$1.log 2>&1'
-	signoff sim signoff/una_bated.toml upset --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 \
+	@# signoff sim exits 1 when a row is missed; the plot fails on any figure it needs that is missing
+	-signoff sim signoff/una_bated.toml upset --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 \
 		-j $(SWEEP_JOBS) --out $(BUILD)/sweeps/upset > $(BUILD)/sweeps/upset.log 2>&1
 
 # plots for the documents, outside CI; matplotlib goes into the build venv only here

@@ -134,98 +134,55 @@ Four whole-core runs at once
 Thresholds
 ----------
 
-The threshold sweep (``make threshold-sweep``, the deck ``benches/sweeps/threshold.sp``, run outside CI) steps each rail of one sensing cell through 1 kohm into its rail capacitance and bisects the smallest step that fires within 3 ns, at every code with the guard off and on. The run below is at tt, 1.8 V and 25 C.
+``make threshold-sweep`` runs ``threshold_vdd`` and ``threshold_gnd`` through ``signoff sim benches/sweeps/sweeps.toml`` at the five corners, outside CI, and ``make plots`` draws doc/threshold.png from those runs and from the upset bench's smallest drops. Each threshold is the smallest rail step, shaped like an upset and recovered by the series device, that raises FIRE within 2 ns. The run below was made on the netlists of commit 4693c52 (the run that also fed doc/threshold.png). Codes below the lowest clean code trip at rest.
 
-.. list-table:: Step threshold in mV, tt, make threshold-sweep
+.. list-table:: Threshold within 2 ns in mV, guard off, make threshold-sweep
    :header-rows: 1
 
-   * - Code
-     - VDD sensor
-     - VDD sensor, guard on
-     - GND sensor
-     - GND sensor, guard on
-   * - 0
-     - trips at rest
-     - trips at rest
-     - trips at rest
-     - trips at rest
-   * - 1
-     - trips at rest
-     - trips at rest
-     - trips at rest
-     - trips at rest
-   * - 2
-     - 16
-     - trips at rest
-     - trips at rest
-     - trips at rest
-   * - 3
-     - 21
-     - trips at rest
-     - trips at rest
-     - trips at rest
-   * - 4
-     - 25
-     - trips at rest
-     - 105
-     - trips at rest
-   * - 5
-     - 28
-     - trips at rest
-     - 166
-     - trips at rest
-   * - 6
-     - 32
-     - trips at rest
-     - 178
-     - trips at rest
-   * - 7
-     - 35
-     - trips at rest
-     - 188
-     - 162
-   * - 8
-     - 39
-     - trips at rest
-     - 194
-     - 174
-   * - 9
-     - 42
-     - trips at rest
-     - 202
-     - 183
-   * - 10
-     - 46
-     - 23
-     - 209
-     - 190
-   * - 11
-     - 49
-     - 30
-     - 216
-     - 198
-   * - 12
-     - 53
-     - 35
-     - 221
-     - 203
-   * - 13
-     - 57
-     - 40
-     - 228
-     - 210
-   * - 14
-     - 63
-     - 46
-     - 233
-     - 215
-   * - 15
-     - 67
-     - 52
-     - 240
-     - 221
+   * - Corner
+     - VDD lowest clean code
+     - VDD code 8
+     - VDD code 15
+     - GND lowest clean code
+     - GND code 8
+     - GND code 10
+   * - tt
+     - 5
+     - 98
+     - 108
+     - 5
+     - 149
+     - 167
+   * - ss
+     - 5
+     - 102
+     - 111
+     - 5
+     - 132
+     - 148
+   * - ff
+     - 5
+     - 97
+     - 113
+     - 6
+     - 175
+     - 197
+   * - sf
+     - 5
+     - 101
+     - 108
+     - 4
+     - 125
+     - 142
+   * - fs
+     - 5
+     - 108
+     - 128
+     - 0
+     - 280
+     - 318
 
-At code 15 with the guard off the VDD sensor fires at 67 mV, below the smallest VDDV drop of an upset (115 mV, upset bench at tt), and its steps are 3 to 5 mV above code 2. The guard takes 16 mV off the code 15 threshold, less than the 30 mV the plan asked for, and holds codes 0 to 9 tripped at rest, so calibration ends the VDD sensors at code 10 or above. The GND sensor's thresholds are far higher (105 to 240 mV) and rise in a large step between codes 4 and 5. GNDV rises by 142 mV under a 1.1 Qc p-drain strike and by 232 mV under 1 pC (upset bench at tt), both below its code 15 threshold, so at code 15 the VDD sensor flags every strike and the GND sensor adds nothing. Lower codes found by calibration can still let it fire first.
+With the guard on, the VDD sensor's thresholds fall by 4 to 8 mV at code 15 and the GND sensor's by 17 to 31 mV at its top codes. The VDD sensor's thresholds lie within 30 mV of each other from code 8 to 15 at every corner, because the dynamic part of the threshold (the charge that the detector node needs within 2 ns) dominates, and they sit above the smallest 1.1 Qc n-drain drop at ss (90 mV in the upset bench at ss) at every clean code. At fs the GND sensor trips at rest at no code, so calibration leaves it at code 1, where it needs 171 mV against a 1.1 Qc rise of about 139 mV.
 
 Periphery and array
 -------------------
