@@ -229,3 +229,19 @@ FIRE outlasts the upset by about 30 ns
 BUSY was read on the edge it falls on
    Four mismatch samples of the ripple bench at tt reported BUSY still high at the end of calibration. Those runs read BUSY exactly at the 51st falling edge from the reset release, the edge on which a calibration ending in CAL_FAIL drops it. Both benches now read BUSY 10 ns later, and the CI run gave 51 cycles at ss, ff and fs and 7 to 8 false flags in each mismatch sample.
 
+Rows still missed
+-----------------
+
+The CI run of commit 4693c52 (``bash .ci/run`` on a clean clone) left these rows unmet. Each stands in the pending list with its figures.
+
+Detection at ss, sf and fs
+   Three VDD sensing cells have been built: the first release's ratioed cell (thresholds 88 to 97 mV at ss and sf, tripping at rest at ff and fs), the first rebuilt cell of 80 devices (114 to 136 mV within 2 ns at code 15), and the present cell (84.9 to 105 mV at code 15 before the source clamps, 108 to 128 mV with them). Against the smallest 1.1 Qc n-drain drops of 90 mV (ss), 100 mV (sf) and 103 mV (fs), every clean code of the present cell is too high at those corners, and the upset bench misses those strikes. The charge budget of design-review finding 10 shows why: the branch delivers 0.66 to 1.6 times the charge it must, against 2. A larger branch current or a smaller detector node, with a clamp that costs no threshold at rest, is the next step.
+
+Calibration at ss and under mismatch
+   At ss the macro's calibration ends in CAL_FAIL after 51 cycles, and so do four mismatch samples of the ripple bench at tt, each leaving 1 to 2 false flags. At tt a tripped code needs 104 to 193 ns in a column to recover, against a 60 ns search step; the recovery was not measured at ss, where -40 C slows the detectors further. Faster recovery of the detector node, or a search whose steps wait for it within the 64 cycles of the specification, is needed.
+
+The GND sensor alone
+   At code 10 the GND sensor's thresholds (142 to 318 mV) lie above the 1.1 Qc p-drain rises (115 to 178 mV) at every corner once its source clamp is in, so it does not flag those strikes by itself; at fs it trips at rest at no code. The VDD sensor flags the idle 1.1 Qc p-drain strikes at every corner but sf.
+
+FIRE's release after an upset
+   FIRE falls 11.6 to 14.7 ns after the rail recovers, against 10 ns. At sf the macro's clear, 40 ns after its upset, leaves column 15 flagged.

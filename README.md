@@ -1,22 +1,24 @@
 # una-bated
 
-una-bated is a 16-word by 16-bit SRAM macro for SKY130 at 1.8 V, built as the scratchpad of a radiation-tolerant processor. Every column watches its own supply current. A cell that flips draws charge through its column's virtual VDD and GND rails, a sensing cell on each rail turns that charge into a voltage step against a trimmed threshold, and a set-reset latch raises the column's flag. At power-up a search in the calibration logic steps each of the 32 sensors from its most sensitive trim until reads no longer trip it, then adds one step of margin.
+una-bated is a 16-word by 16-bit SRAM macro for SKY130 at 1.8 V, built as the scratchpad of a radiation-tolerant processor. Every column watches its own supply current. A cell that flips draws charge through its column's virtual VDD and GND rails. Each rail passes through a slow series device, and a sensing cell compares the rail with a replica rail of the same device and capacitance, so that supply ripple and steps reach both alike while an upset moves only the column's rail. A source-driven detector on trimmed unit tails turns the difference into current, and a first stage and a set-reset latch raise the column's flag. At power-up a search in the calibration logic steps each of the 32 sensors from its most sensitive trim until two reads no longer trip it, then adds one step of margin.
 
-The macro has no column multiplexer, so column i holds bit i of every word. The array uses plain 6T cells on ordinary logic rules, with precharge, write drivers and a StrongARM sense amplifier in every column. Accesses are self-timed from the rising edge of CLK.
+The macro has no column multiplexer, so column i holds bit i of every word. The array uses plain 6T cells on ordinary logic rules, with precharge, write drivers and a StrongARM sense amplifier in every column. Accesses are self-timed from the rising edge of CLK. While a column is written, a fast PMOS holds its VDDV at VDD and MASK holds its sensors idle until about 1 ns after the word line closes.
 
 ```
                  VDD
                   |
         +---------+----------------------------------------+
-        |  sense_vdd (slow series pfet, replica rail,      |
-        |  detector, 4-bit trim, guard, skewed inverter)   |--FIREP--+
-        +---------+----------------------------------------+         |
-                  | VDDV (pull-ups and n-well of the column)          v
-   WL0..15 --> [ 16 x bitcell ] <--> BL/BLB <--> precharge      flag_latch --> FLAG[i]
-                  | GNDV                  write_driver           (FP, FN,
-        +---------+----------------------+ sense_amp --> Q[i]    CLR edge)
-        |  sense_gnd (series nfet, read  |                           ^
-        |  bypass, detector, trim)       |---------FIREN-------------+
+        |  sense_vdd: series pfet and replica rail, matched |
+        |  source-driven detectors on unit tails, 4-bit     |--FIREP--+
+        |  trim, CAL guard, write bypass (WEC)              |         |
+        +---------+----------------------------------------+         v
+                  | VDDV (pull-ups and n-well of the column)     flag_latch --> FLAG[i]
+   WL0..15 --> [ 16 x bitcell ] <--> BL/BLB <--> precharge       (FP, FN,
+                  | GNDV                  write_driver           CLR edge)
+        +---------+----------------------+ sense_amp --> Q[i]        ^
+        |  sense_gnd: series nfet and    |                           |
+        |  leaking replica, read bypass, |---------FIREN-------------+
+        |  PMOS detectors, 4-bit trim    |
         +---------+----------------------+
                   |
                  VSS
@@ -28,31 +30,42 @@ The macro has no column multiplexer, so column i holds bit i of every word. The 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads), at tt, 1.8 V and 25 C unless the row says otherwise. The Run column gives the command that made it, each with `--samples 0` unless a sample count is given. No layout exists yet.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads); no layout exists yet. Unless a row says otherwise, the figures come from one CI run, `bash .ci/run` on a clean clone of commit 4693c52, which ran `signoff run -j 4 signoff/una_bated.toml` (sign-off figures at the five corners of the specification and in four mismatch samples at tt). A dash marks a run in which a strike was missed, so the bench printed no delay.
 
-| Figure | Specification | Measured | Run |
-|---|---|---|---|
-| Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | `signoff sim signoff/una_bated.toml macro --corner tt` |
-| Calibration length | at most 64 cycles | 48 cycles | same |
-| False flags over the writes and reads | 0 | 0 | same |
-| Standby current, array and all sensors (transient, clock stopped) | at most 35 uA | 13.6 uA | same |
-| Upset to flag in the macro (50 fC, idle cycle) | at most 3 ns | 0.69 ns (VDDV drop 163 mV) | same |
-| Upset to flag, 1.1 Qc to 1 pC, either node and value, at code 15 | at most 3 ns | 1.45 ns | `signoff sim signoff/una_bated.toml upset --corner tt` |
-| Upset during a read of another word, to flag | at most 3 ns | 1.72 ns | same |
-| Critical charge, n-drain and p-drain | | 13.2 fC, 50.6 fC | same |
-| VDDV drop at 1.1 Qc (n-drain) | | 115 mV | same |
-| Blind window after a write with CLK held high | | 2.91 ns | same |
-| False flags under 100 mV pp ripple at 10, 50 and 200 MHz | 0 | 0 | `signoff sim signoff/una_bated.toml ripple --corner tt` |
-| False flags under 200 mV pp ripple (stretch) | 0 | 0 | same |
-| Read access, word line to sense output | at most 4 ns | 1.84 ns (ss: 3.03 ns) | `signoff sim signoff/una_bated.toml access --corner tt` (and `--corner ss`) |
-| Read noise margin, mean minus 3 sigma of 30 samples | at least 100 mV | 369 mV (worst corner ff: 309 mV) | `signoff sim signoff/una_bated.toml snm` (all corners, 30 samples) |
-| Bias settled after the supply reaches 1.62 V | at most 5 us | 1.44 us (ss: 1.84 us, ff: 15.2 us) | `signoff sim signoff/una_bated.toml startup` (all corners) |
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | 33 | 0 | 1 | 0 |
+| Calibration length (cycles) | 64 | 36 | 51 | 36 | 36 | 36 |
+| False flags over the writes and reads | 0 | 0 | 16 | 0 | 0 | 0 |
+| Standby current, array and all sensors (uA) | 35 at tt | 22.6 | | | | |
+| Upset to flag in the macro (50 fC, idle cycle, ns) | | 0.89 | - | 0.82 | 0.88 | 1.44 |
+| Upset to flag at the top codes, 1.1 Qc to 1 pC, idle, CLR edges and mask release (ns) | 3 | - | - | 1.37 | - | - |
+| Upset during a read of another word, to flag (ns) | 3 | - | - | 2.07 | - | - |
+| Smallest VDDV drop, 1.1 Qc n-drain (mV) | | 119 | 90 | 148 | 100 | 103 |
+| Smallest GNDV rise, 1.1 Qc p-drain (mV) | | 160 | 140 | 178 | 115 | 135 |
+| False flags under 100 mV pp ripple at 10, 50 and 200 MHz | 0 | 0 | 16 | 0 | 0 | 0 |
+| False flags across a 100 mV supply step in 100 ps | 0 | 0 | 16 | 0 | 0 | 0 |
+| False flags under 200 mV pp ripple (stretch) | 0 | 0 | 16 | 0 | 0 | 16 |
+| Read access, word line to sense output, far column (ns) | 4 | 1.80 | 2.90 | 1.38 | 2.78 | 2.18 |
+| Read noise margin, mean minus 3 sigma of 30 samples (mV) | 100 | 377 | 390 | 308 | 370 | 356 |
+| Bias settled after the supply reaches 1.62 V (us) | 5 | 1.40 | 1.74 | 1.18 | 1.37 | 1.41 |
 
-The design is built for the typical corner in this release. In the macro runs of `signoff run`, every sensor still trips after calibration at ss, ff and fs (CAL_FAIL, 16 false flags, 33 errors), and at sf the upset is missed (1 error). The upset bench misses 1.1 Qc strikes at all four other corners, and the bias start-up takes 15.2 us at ff. Every unmet row stands in `signoff/pending` with its figure and reason.
+Under mismatch (four samples at tt): the upset bench flags every strike in one sample (2.42 ns) and misses p-drain strikes in the other three, the ripple bench raises 1 or 2 false flags in each sample after calibration ends in CAL_FAIL, and the drift bench (trims found at 125 C and 1.98 V, reads under ripple at -40 C and 1.62 V; trims found cold, 1.1 Qc strikes hot) gives 0 false flags and flags in 1.47 to 1.83 ns. The GND sensor alone misses its 1.1 Qc p-drain strikes at code 10 at every corner. Every unmet row stands in `signoff/pending` with its figure and reason, and the design notes give the causes. The threshold of every trim code of both sensing cells at each corner is plotted in doc/threshold.png (`make threshold-sweep` and `make plots`), and doc/crossings.rst holds each block's shortest bench at the crossings of the range (`make crossings`).
 
 ## Run time
 
-The sign-off holds 19 whole-core runs (macro and access at five corners, ripple at five corners and four mismatch samples) beside the column, snm and start-up runs. A whole-core run holds about 4 GB, so `make test` runs at most five sign-off jobs at once (`SIGNOFF_JOBS`). Inside the CI run started on a clean clone on this 8-core, 24 GB machine, one macro run took 26 minutes of analysis at tt and 32 minutes at ss, and one ripple run 29 minutes at tt. That CI run took 108 minutes, far past the specification's aim of 30 minutes. It built everything, passed the Python tests and the logic test, and ended SIGNOFF FAIL only on a pending row for calibration under which nothing failed; that row has since been removed, and every other failed item was open in the pending list.
+The minutes below are from the same CI run (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). Two threshold sweeps and then two crossings runs shared the 8-core machine with it for most of its length. A whole-core run holds 4.2 to 4.6 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 105 minutes, nearly all of it in the sign-off's spec check (6284 s). That is longer than the 60 minutes asked of this release, and the pending list says so.
+
+| Bench | Runs | Longest run (min) | Summed run time (min) | Wall (min) |
+|---|---|---|---|---|
+| macro | 5 | 21.1 | 86.7 | 28.8 |
+| ripple | 9 | 24.5 | 194.1 | 58.7 |
+| upset | 9 | 9.0 | 70.6 | 25.3 |
+| drift | 4 | 7.3 | 26.4 | 9.7 |
+| snm | 150 | 0.3 | 17.9 | 8.2 |
+| startup | 5 | 3.1 | 15.0 | 6.1 |
+| access | 5 | 0.5 | 2.2 | 2.2 |
+| all | 187 | | 412.9 | 104.7 |
 
 ## Pins
 
@@ -83,15 +96,17 @@ The tests (Python measurement tests, the logic test and `signoff run` on every c
 
     make test
 
+Three longer jobs run outside CI. `make threshold-sweep` measures the threshold of every trim code of both sensing cells at the five corners through `signoff sim`, and `make plots` draws them into doc/threshold.png. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges and writes doc/crossings.rst. `python3 benches/run_minutes.py` prints each bench's minutes from the last sign-off run folder.
+
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | xschem | netlists of the leaf cells |
 | ngspice 45 with d_cosim | every bench |
-| Verilator | the calibration logic, in d_cosim and in its quick test |
+| Verilator | the calibration logic and the bench sequences, in d_cosim and in the logic test |
 | Python 3 with numpy and pytest | measurements and their tests (installed into build/venv) |
-| signoff | the project's sign-off |
+| signoff | the project's sign-off, which this project needs to judge its rows |
 | SKY130 PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 
 `signoff run` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints at the end.
@@ -103,8 +118,8 @@ The tests (Python measurement tests, the logic test and `signoff run` on every c
 | xschem/ | leaf cells |
 | spice/ | hand-written levels above the leaves, with estimated wire loads |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks run by signoff, and benches/sweeps/ for longer runs outside CI |
+| benches/ | ngspice decks run by signoff, their SystemVerilog sequences in benches/drivers/, and benches/sweeps/ for longer runs outside CI |
 | python/una_bated/ | measurements |
 | tests/ | Python tests, tests/logic/ for the logic test, tests/cases/ for inputs |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings and the threshold plot |
