@@ -71,7 +71,7 @@ The first stage's load sets when FIRE ends
    With a W 2, L 0.9 load the first stage's output recovered over about 20 ns after the detector node fell back, and FIRE lasted 35 ns. A W 2, L 0.55 load ends FIRE 5 to 9 ns after the rail recovers at tt and ff (18 ns at ss, 13 ns at sf), raises the trip to 0.50 to 0.73 V, and draws current only while FIRE is high.
 
 The code that still detects is 10
-   The threshold within 2 ns at codes 8, 10 and 15 is 126, 145 and 214 mV at tt, 115, 131 and 190 mV at ss, 148, 173 and 254 mV at ff, 103, 121 and 187 mV at sf, and 285, 302 and 364 mV at fs, against the smallest GNDV rise of a 1.1 Qc p-drain strike of 183, 155, 196, 186 and 139 mV. Code 15 is above the rise at tt, ss and ff, so the logic stops the GND sensors' search at code 10 (``GND_TOP_CODE``) and raises CAL_FAIL beyond it, and the upset bench runs the GND sensor at code 10. Calibration leaves code 8 at every corner (lowest clean code with the guard on is 7).
+   The threshold within 2 ns at codes 8, 10 and 15 is 126, 145 and 214 mV at tt, 115, 131 and 190 mV at ss, 148, 173 and 254 mV at ff, 103, 121 and 187 mV at sf, and 285, 302 and 364 mV at fs, against the smallest GNDV rise of a 1.1 Qc p-drain strike of 183, 155, 196, 186 and 139 mV. Code 15 is above the rise at tt, ss and ff, so the logic stops the GND sensors' search at code 10 (``GND_TOP_CODE``) and raises CAL_FAIL beyond it, and the upset bench runs the GND sensor at code 10. Calibration leaves code 8 at every corner (lowest clean code with the guard on is 7). These figures are from before the source clamp described under the VDD sensing cell; with it the thresholds at code 10 are 142 to 318 mV, and the GND sensor alone no longer flags those strikes (see Rows still missed).
 
 The sense source needs headroom above the first stage's trip at fs
    At fs the lvt pair sits only about 0.6 V above ground while the first stage trips at 0.66 V. As the detector node rises, the cascode drags the pair's drain up and the sense current collapses, so the 2 ns threshold is 285 mV at code 8. Biasing the gates from a local copy of VBP, or an lvt cascode, moved fs but lost more at tt and ss. The GND sensor alone misses 1.1 Qc strikes at fs, which stands in the pending list.
@@ -206,7 +206,7 @@ ngspice crashed on a long bridge line
    Whole-core decks crashed with a segmentation fault or a bus error before the first time step, depending only on the length of the deck: a comment of 15 characters added to the title line was enough. Splitting the one output bridge of the logic (168 ports, a joined line of 2.2 kB) into groups of 16 ports stopped every crash seen, in six variants of the deck that had crashed.
 
 A resume after a stop never converged
-   The macro and ripple benches first ran the calibration, stopped when BUSY fell and resumed with the user sequence. Every resume after a ``stop`` in these decks ended in "Too many iterations without convergence", and the analysis then crawled forward one step at a time. Both benches now run one transient with the user sequence at a fixed start, the 51st falling edge after the reset release, the latest that BUSY can fall. The bench checks that BUSY has fallen by then.
+   The macro and ripple benches first ran the calibration, stopped when BUSY fell and resumed with the user sequence. Every resume after a ``stop`` in these decks ended in "Too many iterations without convergence", and the analysis then crawled forward one step at a time. The first release then ran one transient with the user sequence at a fixed start, the 51st falling edge after the reset release. The second release's benches start the sequence when BUSY falls and stop at its end, with no resume (see Simulation of the whole core).
 
 A whole-core run holds 4 GB
    Every whole-core ngspice run reaches about 4 GB as soon as it has read the deck, with or without KLU and the logic, against 0.8 GB for the column of the upset bench. With eight at once the machine (24 GB) killed runs for lack of memory. The sign-off runs at most five jobs at once (``SIGNOFF_JOBS`` in the Makefile).
@@ -224,7 +224,7 @@ The macro's strike was stepped over
    The first macro runs at tt missed their upset: the 50 fC strike moved VDDV by 53 mV and the cell did not flip, while the upset bench flipped the same cell with 14.5 fC. The run's steps of up to 0.5 ns skipped most of the 100 ps double exponential. Sampled into the corners of a PWL, the same strike flips the cell and drops VDDV by 147 mV (a 42 ns run of the macro deck with the strike moved to 35 ns).
 
 FIRE outlasts the upset by about 30 ns
-   With the strike resolved, the macro at tt flagged its upset in 0.69 ns but column 15 was still flagged after the clear, which came 30 ns after the strike. In the column of the upset bench with a clear added, FIRE of the VDD sensor stays high from 2 ns to 32 to 34 ns after a 50 fC strike at codes 10 to 14, long after the detector node has recovered (by 10 ns), because the first stage after the detector pulls its output down with only two bias units (about 100 nA). A clear before FIRE falls leaves the flag set, since set dominates. The macro bench now clears 60 ns after its upset, and the datasheet asks for CLR at least 60 ns after a flag rises. A stronger pull-down in that stage would shorten the wait but moves the trip point, and is left for the next release.
+   With the strike resolved, the macro at tt flagged its upset in 0.69 ns but column 15 was still flagged after the clear, which came 30 ns after the strike. In the column of the upset bench with a clear added, FIRE of the VDD sensor stays high from 2 ns to 32 to 34 ns after a 50 fC strike at codes 10 to 14, long after the detector node has recovered (by 10 ns), because the first stage after the detector pulls its output down with only two bias units (about 100 nA). A clear before FIRE falls leaves the flag set, since set dominates. The first release's macro bench cleared 60 ns after its upset, and the README asks for CLR at least 60 ns after a flag rises. The second release's cells end FIRE 11.6 to 14.7 ns after the rail recovers, and its macro bench clears 40 ns after the upset.
 
 BUSY was read on the edge it falls on
    Four mismatch samples of the ripple bench at tt reported BUSY still high at the end of calibration. Those runs read BUSY exactly at the 51st falling edge from the reset release, the edge on which a calibration ending in CAL_FAIL drops it. Both benches now read BUSY 10 ns later, and the CI run gave 51 cycles at ss, ff and fs and 7 to 8 false flags in each mismatch sample.
