@@ -218,7 +218,7 @@ The sensors fail hot and cold
    The threshold sweep at 1.8 V with the tt models (``make threshold-sweep`` with the temperature set) shows every code of both sensors tripping at rest at 125 C. At -40 C the VDD sensor's code 15 falls to 57 mV (guard off) and the upset bench at ss and sf misses 1.1 Qc strikes whose drops of 79 and 86 mV lie above it, so the detector is too slow there as well. The first release is built for tt; the corners stand in the pending list.
 
 A preset flag is an error of the macro bench
-   A patched copy (``tests/cases/flag_preset_fire_cut.patch``) cuts FIRE from every flag latch and sets the flag of column 15 just after calibration, so that the upset finds its flag already set. The macro bench at tt on that copy (``signoff sim signoff/una_bated.toml macro --corner tt``) gave errors = 1 (false_flags = 1, every read correct, calibration in 9 cycles, standby 27.7 uA). That run was made before the strike was sampled into a PWL and before trtol was raised to 7; the patch was then brought to the present bench and not run again. It is kept as a test case and is not yet a planted fault.
+   A patched copy (``tests/cases/flag_preset_fire_cut.patch``, applied with ``patch -p1`` to a clone of commit b570d43) cuts FIRE from every flag latch and sets the flag of column 15 once calibration is over, so that the upset finds its flag already set. The macro bench at tt on that copy (``signoff sim signoff/una_bated.toml macro --corner tt``) gave errors = 1 (false_flags = 1, flag_before = 1.8 V, calibration in 9 cycles since no sensor can trip, standby 36.7 uA with the preset source drawing from the flag node), so the bench counts the preset flag as an error. The case is kept as a test input and is not yet a planted fault.
 
 The macro's strike was stepped over
    The first macro runs at tt missed their upset: the 50 fC strike moved VDDV by 53 mV and the cell did not flip, while the upset bench flipped the same cell with 14.5 fC. The run's steps of up to 0.5 ns skipped most of the 100 ps double exponential. Sampled into the corners of a PWL, the same strike flips the cell and drops VDDV by 147 mV (a 42 ns run of the macro deck with the strike moved to 35 ns).
