@@ -1138,4 +1138,4 @@ T {clamps: lvt W1 L0.35, a tenth of the pair.} 260 -400 0 0 0.15 0.15 {}
 T {When a code trips, the detector node runs to} 260 -382 0 0 0.15 0.15 {}
 T {the rail and the sense source would follow it;} 260 -364 0 0 0.15 0.15 {}
 T {they hold each source near rest, so a code that} 260 -346 0 0 0.15 0.15 {}
-T {tripped recovers in tens of ns, not microseconds} 260 -328 0 0 0.15 0.15 {}
+T {tripped recovers in about 100 ns, not microseconds} 260 -328 0 0 0.15 0.15 {}
