@@ -1,7 +1,7 @@
 // una-bated calibration logic
 
 module una_bated_cal #(
-    // Highest code at which each sensor type still flags a 1.1 Qc strike at every corner
+    // Last code of each sensor type's search; a sensor still tripping below it ends there with CAL_FAIL
     parameter logic [3:0] VDD_TOP_CODE = 4'd15,
     parameter logic [3:0] GND_TOP_CODE = 4'd10
 ) (

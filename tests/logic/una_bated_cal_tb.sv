@@ -144,7 +144,7 @@ module una_bated_cal_tb;
 
         expect_fail = 1'b0;
         for (int s = 0; s < SENSORS; s++) begin
-            top = (s < 16) ? 15 : 10;
+            top = (s < 16) ? int'(dut.VDD_TOP_CODE) : int'(dut.GND_TOP_CODE);
             expect_code = (clean[s] >= top) ? top : clean[s] + 1;
             if (clean[s] >= top) expect_fail = 1'b1;
             got = int'(trim_of(s));
