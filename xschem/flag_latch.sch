@@ -62,7 +62,7 @@ C {lab_pin.sym} -200 -300 0 1 {name=l7 lab=maskb}
 T {mask inverter, minimum} -250 -420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 240 0 0 {name=MD1P
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,7 +78,7 @@ N -280 240 -260 240 {}
 C {lab_pin.sym} -260 240 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -300 360 0 0 {name=MD1N
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +103,7 @@ N -340 240 -340 360 {}
 N -340 360 -320 360 {}
 C {sky130_fd_pr/pfet_01v8.sym} -60 240 0 0 {name=MD2P
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,7 +119,7 @@ N -40 240 -20 240 {}
 C {lab_pin.sym} -20 240 0 1 {name=l13 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -60 360 0 0 {name=MD2N
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ N -100 240 -100 360 {}
 N -100 360 -80 360 {}
 C {sky130_fd_pr/pfet_01v8.sym} 180 240 0 0 {name=MD3P
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ N 200 240 220 240 {}
 C {lab_pin.sym} 220 240 0 1 {name=l18 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 180 360 0 0 {name=MD3N
 W=0.42
-L=0.4
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,7 +187,8 @@ N -420 300 -340 300 {}
 C {lab_pin.sym} -420 300 0 0 {name=l23 lab=CLR}
 N -280 300 -100 300 {}
 N -40 300 140 300 {}
-T {delay line: three inverters with L 0.4 set the reset pulse to about 0.3 ns;} -300 420 0 0 0.15 0.15 {}
+T {delay line: three inverters with L 0.8 set the reset pulse to 0.6 ns at ff and 1.1 ns at ss;} -300 420 0 0 0.15 0.15 {}
+T {at L 0.4 the 0.4 ns pulse at ss ended before FP fell, and the hold path set the latch again} -300 456 0 0 0.15 0.15 {}
 T {c3 is CLR inverted and late, so rstb falls only while both are high} -300 438 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 210 0 0 {name=MRP1
 W=0.42
