@@ -81,6 +81,9 @@ Flag latch
 
 The flag latch was redrawn with wires. Its reset pulse from the rising edge of CLR lasts 0.30 ns at tt (0.23 to 0.48 ns over the corners), and a set reaches FLAG 0.12 to 0.24 ns after FIRE (``latch_check`` sweep).
 
+A reset pulse of 0.4 ns could not clear the latch at ss
+   The calibration at ss ended in CAL_FAIL although every sensor of a column came clean by code 9. A column whose trims step up every 60 ns with a clear at each step (``signoff sim benches/sweeps/sweeps.toml searchcol --corner ss``) showed FIRE low from code 9 on while FP and FN stayed high through every later clear. The delay line of three inverters of L 0.4 gave a reset pulse of 0.40 ns at ss, which ended before FP had fallen, so the hold path, whose gates are FP and rstb, set the latch again. With L 0.8 the pulse lasts 0.56 ns at ff, 0.76 ns at tt, 0.90 ns at fs and 1.10 ns at ss and sf, and the same sweep clears FP and FN at the first clean code at all five corners, also with 10 fF on FP and FN. A set still wins during the pulse, so a strike whose FIRE outlasts the pulse is not lost.
+
 Bias
 ----
 
@@ -126,7 +129,7 @@ The start-up pulls are switches
    The storage nodes start from 2 kohm pulls to their rails opened by a voltage-controlled switch 5 ps after the start (``benches/core_start.py``). Each Newton iteration of the whole core took about a tenth less time than with the earlier fading behavioural sources.
 
 A coarser relative tolerance changed a macro figure
-   With ``reltol=2e-3`` the macro run at tt took 780 s of analysis against 1073 s, and the ripple run 674 s against 984 s, with the same ripple figures. But the macro at tt then gave errors = 1 (column 15 still flagged after the clear), against errors = 0 with the default tolerance on the same netlists, so the benches keep the default.
+   With ``reltol=2e-3`` the macro run at tt took 780 s of analysis against 1073 s, and the ripple run 674 s against 984 s, with the same ripple figures. But the macro at tt then gave errors = 1 (column 15 still flagged after the clear), against errors = 0 with the default tolerance on the same netlists. The cause was the flag latch's reset pulse, which was too short to clear the latch reliably (see Flag latch). With the longer pulse, the macro at ss gave errors = 0, 36 calibration cycles and no false flag with either tolerance, detection after 1.197 ns against 1.209 ns and standby 21.8 uA against 22.1 uA, in 1164 s of analysis against 603 s (``signoff sim signoff/una_bated.toml macro --corner ss`` on commit 9bca2a0 and on the same netlists with ``.options reltol=2e-3``). The macro and ripple decks now set ``reltol=2e-3`` themselves, and every other bench keeps the default.
 
 Four whole-core runs at once
    A whole-core run with the rebuilt sensing cells holds 4.2 to 4.6 GB, so the sign-off runs four jobs at once on the 23 GB machine (``SIGNOFF_JOBS``).
