@@ -20,8 +20,8 @@ The plan of the macro was reviewed twice before any circuit was designed. The re
    * - 2
      - CLR is a level held for a whole cycle, so a strike while it is high sets nothing, or is reset when FIRE falls.
      - serious
-     - flag_latch turns the rising edge of CLR into a reset pulse of about 0.3 ns, and set dominates.
-     - upset bench: strikes 1 ns before CLR rises, 0.1 ns after, in the middle and 1 ns before it falls, each part of detect_ns.
+     - flag_latch turns the rising edge of CLR into a reset pulse of 0.6 ns at ff to 1.1 ns at ss, and set dominates. A pulse of 0.4 ns at ss was too short to clear the latch (design notes, Flag latch).
+     - upset bench: strikes 1 ns before CLR rises, 0.1 ns after, in the middle and 1 ns before it falls, each part of detect_ns. macro bench: errors and cal_cycles at every corner; searchcol sweep: first clean codes with a clear at each step.
    * - 3
      - MASK and RBYP lasted until CLK fell, leaving written columns blind for about 10 ns of every write, and forever with CLK stopped high.
      - serious
