@@ -18,7 +18,8 @@ VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean \
+	layout layout-drc layout-klayout
 
 all: venv netlists logic
 
@@ -122,6 +123,39 @@ plots: threshold-sweep
 # each block's shortest bench at the crossings of the range, outside CI
 crossings: all
 	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS)
+
+# Column layout, drawn by a Magic script into the build. The script catches its
+# own Tcl errors and prints FAILED, because Magic exits 0 after one.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+LAYOUT_CELL ?= array
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+
+layout: $(LAYOUT)/drawn
+
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS)
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
+	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }
+	@grep '^drawing' $(LAYOUT)/draw.log
+	touch $@
+
+# Magic's full rules; fails unless the count is zero
+layout-drc: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/drc.tcl </dev/null > drc-$(LAYOUT_CELL).log 2>&1
+	@grep -A3 '^  \|^FAILED' $(LAYOUT)/drc-$(LAYOUT_CELL).log || true
+	@grep '^drc ' $(LAYOUT)/drc-$(LAYOUT_CELL).log
+	@grep -q '^drc $(LAYOUT_CELL): 0$$' $(LAYOUT)/drc-$(LAYOUT_CELL).log
+
+# the kit's KLayout deck on one thread; it prints no total, so the items are counted
+layout-klayout: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/gds.tcl </dev/null > gds-$(LAYOUT_CELL).log 2>&1
+	klayout -b -r $(KLAYOUT_DRC) -rd input=$(abspath $(LAYOUT))/$(LAYOUT_CELL).gds -rd top_cell=$(LAYOUT_CELL) \
+		-rd report=$(abspath $(LAYOUT))/$(LAYOUT_CELL).lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
+		> $(LAYOUT)/klayout-$(LAYOUT_CELL).log 2>&1
+	@count=$$(grep -c '<item>' $(LAYOUT)/$(LAYOUT_CELL).lyrdb); echo "klayout $(LAYOUT_CELL): $$count items"; \
+		grep -o "<category>'[^<]*" $(LAYOUT)/$(LAYOUT_CELL).lyrdb | sort | uniq -c | sed "s/<category>//"; \
+		test $$count -eq 0
 
 clean:
 	rm -rf $(BUILD)
