@@ -128,7 +128,7 @@ crossings: all
 # own Tcl errors and prints FAILED, because Magic exits 0 after one.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
-LAYOUT_CELL ?= bitcell_array
+LAYOUT_CELL ?= column_array
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 layout: $(LAYOUT)/drawn

@@ -15,9 +15,14 @@ proc cut {type x y} {
 }
 
 # start an empty cell, removing any copy left by an earlier run
+# Magic's search path holds the kit's SRAM macros, so a name such as
+# bitcell_array would load the kit's cell; such a name is refused.
 proc fresh {name} {
     file delete -force $name.mag
     load $name -force
+    if {[llength [cellname list children $name]] > 0} {
+        error "$name is a cell on the kit's search path, choose another name"
+    }
     box values 0 0 0 0
 }
 
@@ -176,9 +181,9 @@ proc place {name instance x y {flip ""}} {
 
 # array: 16 words along the column, tap rows below word 0, between
 # words 7 and 8 and above word 15
-proc bitcell_array {} {
+proc column_array {} {
     global cell
-    fresh bitcell_array
+    fresh column_array
     set y 0
     for {set word 0} {$word < 16} {incr word} {
         if {$word % 8 == 0} {
@@ -191,6 +196,21 @@ proc bitcell_array {} {
     }
     place bitcell_tap tap2 0 $y
     set cell(arrayh) [expr {$y + $cell(tap)}]
+
+    # label the column nets on metal pieces over the cells' own wires
+    set W $cell(w)
+    set top $cell(arrayh)
+    foreach {net x} [list BL 0.45 GNDV 0.87 VDDV [expr {$W / 2}] BLB [expr {$W - 0.45}]] {
+        rect metal1 [expr {$x - 0.115}] [expr {$top - 0.3}] [expr {$x + 0.115}] $top
+        label_at $net metal1 $x [expr {$top - 0.15}]
+    }
+    rect metal2 0 0.2 0.3 0.5
+    label_at VSS metal2 0.15 0.35
+    for {set word 0} {$word < 16} {incr word} {
+        set wy [expr {$cell(y$word) + 0.5}]
+        rect metal2 0 [expr {$wy - 0.145}] 0.3 [expr {$wy + 0.145}]
+        label_at WL$word metal2 0.15 $wy
+    }
 }
 
 # Cells drawn from their netlists
@@ -468,7 +488,7 @@ set plan(flag_latch) {
 set netlists ../netlist
 
 if {[catch {
-    foreach name {bitcell bitcell_tap bitcell_array} {
+    foreach name {bitcell bitcell_tap column_array} {
         puts "drawing $name"
         $name
         save $name
