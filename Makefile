@@ -143,7 +143,7 @@ $(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS)
 # Magic's full rules; fails unless the count is zero
 layout-drc: layout
 	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/drc.tcl </dev/null > drc-$(LAYOUT_CELL).log 2>&1
-	@grep -A3 '^  \|^FAILED' $(LAYOUT)/drc-$(LAYOUT_CELL).log || true
+	@grep -A3 '^rule \|^FAILED' $(LAYOUT)/drc-$(LAYOUT_CELL).log || true
 	@grep '^drc ' $(LAYOUT)/drc-$(LAYOUT_CELL).log
 	@grep -q '^drc $(LAYOUT_CELL): 0$$' $(LAYOUT)/drc-$(LAYOUT_CELL).log
 

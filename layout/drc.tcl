@@ -12,7 +12,7 @@ if {[catch {
     set count [drc list count total]
     if {$count eq ""} {set count 0}
     foreach {rule boxes} [drc listall why] {
-        puts "  $rule ([llength $boxes])"
+        puts "rule $rule ([llength $boxes])"
         foreach b [lrange $boxes 0 2] {puts "    $b"}
     }
     puts "drc $name: $count"
