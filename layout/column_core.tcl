@@ -8,7 +8,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# paint a contact cut with its enclosures, centred on x y
+# paint a 0.17 um contact cut centred on x y
 proc cut {type x y} {
     set h 0.085
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -339,14 +339,9 @@ proc generate {name netlist plan} {
     close $handle
     foreach device [read_devices $netlist] {set device_of([lindex $device 0]) $device}
 
-    set y 0.3
-    set channel 0
     set right 0
     set rows {}
     foreach row $plan {
-        # gate channel below the row
-        set gate_nets {}
-        set strip_nets {}
         set kind [string index [lindex $device_of([lindex $row 0]) 1] 0]
         set height 0.42
         foreach instance $row {
@@ -355,18 +350,15 @@ proc generate {name netlist plan} {
         lappend rows [list $kind $row $height]
     }
 
-    # first pass: count the tracks each channel needs, then draw
+    # draw each row between its gate channel and its strip channel
     set y 0.3
     set index 0
     set terminals {}
     foreach entry $rows {
         lassign $entry kind row height
         set gate_terms {}
-        set strip_terms {}
-        # gates first so that the channel height is known before the row
         set x 0.3
         set body [expr {$kind eq "n" ? "VSS" : "VDD"}]
-        set layout_row {}
         foreach instance $row {
             lassign $device_of($instance) n model d g s b w l nf
             set body $b
