@@ -3,7 +3,10 @@
 # Runs in batch from the folder that receives the .mag cells (build/layout).
 
 # paint a rectangle given in um
+set gen(dry) 0
 proc rect {layer x1 y1 x2 y2} {
+    global gen
+    if {$gen(dry)} return
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -24,6 +27,11 @@ proc fresh {name} {
         error "$name is a cell on the kit's search path, choose another name"
     }
     box values 0 0 0 0
+}
+
+# Magic takes FIXED_BBOX in lambda (10 nm), not in its internal units
+proc boundary {width height} {
+    property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 }
 
 proc label_at {text layer x y} {
@@ -136,7 +144,7 @@ proc bitcell {} {
 
     label_at q locali 0.45 0.92
     label_at qb locali [expr {$W - 0.45}] 1.26
-    property FIXED_BBOX "0 0 [expr {round($W*200)}] [expr {round($H*200)}]"
+    boundary $W $H
 }
 
 # tap row: n-well tap on VDDV, substrate taps on VSS, and metal2 straps
@@ -169,7 +177,7 @@ proc bitcell_tap {} {
     rect metal2 0 0.8 $W 1.1
     label_at VSS metal2 [expr {$W / 2}] 0.35
     label_at GNDV metal2 [expr {$W / 2}] 0.95
-    property FIXED_BBOX "0 0 [expr {round($W*200)}] [expr {round($H*200)}]"
+    boundary $W $H
 }
 
 # place a cell with its lower-left corner at x y (um)
@@ -214,16 +222,23 @@ proc column_array {} {
 }
 
 # Cells drawn from their netlists
-# Devices stand in rows, gates down and source/drain strips up. Under each row
-# a channel of metal2 tracks takes the gates and above it a second channel the
-# strips, one track per net, reached by metal1 stubs. A net used in more than
-# one channel, and every port, also gets a metal3 column at the right of the
-# rows, joined to its tracks through via2. A device is added by naming it in
+# Every generated cell spans the column pitch. Devices stand in rows with their
+# gates across the column (W along x, L along y), a tap at the left of each
+# row and an n-well per p-row on the devices' body net. Below a row a channel
+# of metal2 tracks takes its sources, gates and tap, above it a second channel
+# its drains, one track per net. Lanes of metal3 and metal4 along the column
+# join a net's tracks in different channels. A device is added by naming it in
 # a row of the cell's plan.
 
+set gen(pitch) 4.67
 set gen(sd) 0.29
-set gen(track) 0.45
-set gen(column) 0.8
+set gen(track) 0.46
+set gen(lanes) {0.4 1.03 1.66 2.29 2.92 3.55 4.18}
+set gen(lane) 0.165
+set gen(first) 1.36
+set gen(limit) 4.42
+set gen(widest) 2.9
+set gen(gap) 0.83
 
 # read the devices of one subcircuit: name model d g s b w l nf
 proc read_devices {file} {
@@ -255,226 +270,411 @@ proc read_devices {file} {
 # round to the 5 nm grid
 proc grid {x} {expr {round($x * 200) / 200.0}}
 
-# draw one transistor with its diffusion's lower-left corner at x0 y0;
-# fingers of at most maxw each. Returns {gate_x strips} where strips is a
-# list of {x net} for the source/drain strips, bottom contact y given too.
-proc draw_mos {model d g s w l nf x0 y0} {
+# number of pieces a device is folded into, and the width of each
+proc pieces {w} {
     global gen
-    set sd $gen(sd)
-    # fold wide devices into fingers of at most 2 um
-    set fingers [expr {max($nf, int(ceil($w / 2.0 - 1e-9)))}]
-    set wf [grid [expr {double($w) / $fingers}]]
-    set kind [string index $model 0]
-    set lvt [string match *lvt $model]
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
-    set length [expr {$fingers * $l + ($fingers + 1) * $sd}]
-    rect $diff $x0 $y0 [expr {$x0 + $length}] [expr {$y0 + $wf}]
-
-    # gates and the bar that joins them under the diffusion
-    set first [expr {$x0 + $sd}]
-    set last [expr {$x0 + $sd + ($fingers - 1) * ($l + $sd) + $l}]
-    for {set i 0} {$i < $fingers} {incr i} {
-        set gx [expr {$x0 + $sd + $i * ($l + $sd)}]
-        rect poly $gx [expr {$y0 - 0.465}] [expr {$gx + $l}] [expr {$y0 + $wf + 0.13}]
-        if {$lvt} {
-            rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] $gx $y0 [expr {$gx + $l}] [expr {$y0 + $wf}]
-        }
-    }
-    set gate_x [grid [expr {($first + $last) / 2}]]
-    set bar_left [expr {min($first, $gate_x - 0.165)}]
-    set bar_right [expr {max($last, $gate_x + 0.165)}]
-    rect poly $bar_left [expr {$y0 - 0.465}] $bar_right [expr {$y0 - 0.195}]
-    cut polycont $gate_x [expr {$y0 - 0.33}]
-    rect locali [expr {$gate_x - 0.165}] [expr {$y0 - 0.415}] [expr {$gate_x + 0.165}] [expr {$y0 - 0.245}]
-    cut viali $gate_x [expr {$y0 - 0.33}]
-
-    # source and drain strips, alternating
-    set count [expr {max(1, int(floor(($wf - 0.12 + 0.17) / 0.34 + 1e-9)))}]
-    set span [expr {$count * 0.34 - 0.17}]
-    set cy0 [grid [expr {$y0 + ($wf - $span) / 2 + 0.085}]]
-    set strips {}
-    for {set j 0} {$j <= $fingers} {incr j} {
-        set sx [grid [expr {$x0 + $j * ($l + $sd) + $sd / 2}]]
-        for {set k 0} {$k < $count} {incr k} {
-            cut $contact $sx [expr {$cy0 + $k * 0.34}]
-        }
-        # one mcon, on the top contact, because mcon needs 0.19 spacing
-        set top [expr {$cy0 + ($count - 1) * 0.34}]
-        cut viali $sx $top
-        rect locali [expr {$sx - 0.085}] [expr {$cy0 - 0.165}] [expr {$sx + 0.085}] [expr {$top + 0.165}]
-        lappend strips [list $sx [expr {$j % 2 ? $d : $s}] [expr {$top - 0.145}]]
-    }
-    return [list $gate_x $g $strips [expr {$x0 + $length}] [expr {$y0 + $wf}]]
+    set count [expr {int(ceil($w / $gen(widest) - 1e-9))}]
+    return [list $count [grid [expr {double($w) / $count}]]]
 }
 
-# draw a tap at x0 y0 of height h; returns its strip
-proc draw_tap {kind net x0 y0 h} {
-    set h [expr {max($h, 0.42)}]
+# draw one piece with its diffusion's lower-left corner at x0 yb; returns
+# its terminals as {x y net direction} and its right and top edges
+proc draw_piece {model d g s w l x0 yb} {
+    global gen
+    set sd $gen(sd)
+    set kind [string index $model 0]
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set x1 [expr {$x0 + $w}]
+    set top [expr {$yb + 2 * $sd + $l}]
+    rect $diff $x0 $yb $x1 $top
+
+    # gate across the diffusion, contacted at its left end
+    set g0 [expr {$yb + $sd}]
+    set g1 [expr {$g0 + $l}]
+    set yg [grid [expr {($g0 + $g1) / 2}]]
+    set xg [expr {$x0 - 0.32}]
+    rect poly [expr {$x0 - 0.2}] $g0 [expr {$x1 + 0.13}] $g1
+    if {[string match *lvt $model]} {
+        rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] $x0 $g0 $x1 $g1
+    }
+    rect poly [expr {$xg - 0.165}] [expr {$yg - 0.135}] [expr {$xg + 0.165}] [expr {$yg + 0.135}]
+    cut polycont $xg $yg
+    rect locali [expr {$xg - 0.085}] [expr {$yg - 0.165}] [expr {$xg + 0.085}] [expr {$yg + 0.165}]
+    cut viali $xg $yg
+    rect metal1 [expr {$xg - 0.115}] [expr {$yg - 0.145}] [expr {$xg + 0.115}] [expr {$yg + 0.145}]
+    set terminals [list [list $xg $yg $g down]]
+
+    # source strip below the gate, drain strip above; mcon on every other cut
+    set count [expr {max(1, int(floor(($w - 0.12 + 0.17) / 0.34 + 1e-9)))}]
+    set span [expr {$count * 0.34 - 0.17}]
+    set cx0 [grid [expr {$x0 + ($w - $span) / 2 + 0.085}]]
+    foreach {cy net direction} [list [expr {$yb + 0.15}] $s down [expr {$top - 0.15}] $d up] {
+        set last $cx0
+        for {set k 0} {$k < $count} {incr k} {
+            set cx [expr {$cx0 + $k * 0.34}]
+            cut $contact $cx $cy
+            if {$k % 2 == 0} {
+                cut viali $cx $cy
+                set last $cx
+            }
+        }
+        rect locali [expr {$cx0 - 0.165}] [expr {$cy - 0.085}] [expr {$cx0 + $span - 0.17 + 0.165}] [expr {$cy + 0.085}]
+        rect metal1 [expr {$cx0 - 0.145}] [expr {$cy - 0.115}] [expr {$last + 0.145}] [expr {$cy + 0.115}]
+        lappend terminals [list $cx0 $cy $net $direction]
+    }
+    return [list $terminals [expr {$x1 + 0.13}] $top]
+}
+
+# draw a body tap at x0 yb; returns its terminal
+proc draw_tap {kind net x0 yb} {
+    set h 0.42
     if {$kind eq "n"} {
-        rect nsubstratendiff $x0 $y0 [expr {$x0 + 0.41}] [expr {$y0 + $h}]
+        rect nsubstratendiff $x0 $yb [expr {$x0 + 0.41}] [expr {$yb + $h}]
         set contact nsubstratencontact
     } else {
-        rect psubstratepdiff $x0 $y0 [expr {$x0 + 0.41}] [expr {$y0 + $h}]
+        rect psubstratepdiff $x0 $yb [expr {$x0 + 0.41}] [expr {$yb + $h}]
         set contact psubstratepcontact
     }
     set sx [expr {$x0 + 0.205}]
-    set cy [grid [expr {$y0 + $h / 2}]]
+    set cy [grid [expr {$yb + $h / 2}]]
     cut $contact $sx $cy
     cut viali $sx $cy
     rect locali [expr {$sx - 0.085}] [expr {$cy - 0.165}] [expr {$sx + 0.085}] [expr {$cy + 0.165}]
-    return [list $sx $net [expr {$cy - 0.145}]]
+    rect metal1 [expr {$sx - 0.115}] [expr {$cy - 0.145}] [expr {$sx + 0.115}] [expr {$cy + 0.145}]
+    return [list $sx $cy $net down]
 }
 
-# draw a cell from its netlist and plan; plan is a list of rows from the
-# bottom, each a list of device names, ports the subcircuit's port order
-proc generate {name netlist plan} {
-    global gen
+# join a terminal at x ty to its track at y with a metal1 stub and via1
+proc stub {x ty y} {
+    if {$y < $ty} {
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$ty + 0.145}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.16}]
+    }
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    via1_at $x $y
+}
+
+proc via3_at {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# lay out one channel of tracks from y; returns its top
+proc channel {name index nets y} {
+    global gen track
+    set count [llength $nets]
+    set ty [expr {$y + 0.35}]
+    foreach net $nets {
+        set track($index,$net) $ty
+        set ty [expr {$ty + $gen(track)}]
+    }
+    return [expr {$y + max(0.6, 0.25 + $count * $gen(track))}]
+}
+
+# Does a lane on layer at position over span with landing points clash with
+# what is already placed there? A metal4 lane lands through a metal3 pad, so
+# it also clashes with a metal3 lane at the same position.
+proc lane_free {position layer low high lands} {
+    global placed
+    if {![info exists placed($position)]} {return 1}
+    foreach other $placed($position) {
+        lassign $other olayer olow ohigh olands
+        if {$olayer eq $layer} {
+            if {$low < $ohigh + 0.7 && $high > $olow - 0.7} {return 0}
+            continue
+        }
+        set m4lands [expr {$layer eq "metal4" ? $lands : $olands}]
+        set m3low [expr {$layer eq "metal3" ? $low : $olow}]
+        set m3high [expr {$layer eq "metal3" ? $high : $ohigh}]
+        foreach y $m4lands {
+            if {$y + 0.67 > $m3low && $y - 0.67 < $m3high} {return 0}
+        }
+    }
+    return 1
+}
+
+# draw a cell from its netlist and plan. The plan lists rows from the bottom,
+# each a list of device names (a folded device once per piece, "/flip" to put
+# its drain below). Lanes maps a net to {position layer reach}, where reach is
+# up, down or both: the edges of the cell that its lane must reach, so that a
+# cell above or below continues it.
+proc generate {name netlist plan lanes} {
+    global gen track placed
     fresh $name
+    set channels {}
+    array unset track
+    array unset placed
     set ports {}
     set handle [open $netlist]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\*\*\.subckt (\S+) (.*)$} $line -> cellname rest]} {set ports [regexp -all -inline {\S+} $rest]}
     }
     close $handle
-    foreach device [read_devices $netlist] {set device_of([lindex $device 0]) $device}
+    foreach device [read_devices $netlist] {
+        set device_of([lindex $device 0]) $device
+        set drawn([lindex $device 0]) 0
+    }
 
-    set right 0
+    # rows: devices, body and the terminals of each piece, found by a dry run
     set rows {}
+    set row_number 0
     foreach row $plan {
-        set kind [string index [lindex $device_of([lindex $row 0]) 1] 0]
-        set height 0.42
-        foreach instance $row {
-            set height [expr {max($height, double([lindex $device_of($instance) 6]) / max([lindex $device_of($instance) 8], int(ceil([lindex $device_of($instance) 6] / 2.0 - 1e-9))))}]
+        incr row_number
+        set entries {}
+        set kind ""
+        set body ""
+        set lmax 0
+        foreach entry $row {
+            lassign [split $entry /] instance flip
+            if {![info exists device_of($instance)]} {error "$name has no device $instance"}
+            lassign $device_of($instance) n model d g s b w l nf
+            if {$kind eq ""} {set kind [string index $model 0]; set body $b}
+            if {[string index $model 0] ne $kind || $b ne $body} {error "row $row_number of $name mixes bodies"}
+            if {$flip eq "flip"} {lassign [list $s $d] d s}
+            lassign [pieces $w] count piece
+            incr drawn($instance)
+            lappend entries [list $model $d $g $s $piece $l]
+            set lmax [expr {max($lmax, $l)}]
         }
-        lappend rows [list $kind $row $height]
+
+        # a gate rises with the drains when one of them shares its net
+        set drains {}
+        foreach entry $entries {lappend drains [lindex $entry 1]}
+        set gen(dry) 1
+        set terminals [list [draw_tap n $body 0.3 0]]
+        set x $gen(first)
+        foreach entry $entries {
+            lassign $entry model d g s piece l
+            lassign [draw_piece $model $d $g $s $piece $l $x 0] found right
+            if {$right > $gen(limit)} {set gen(dry) 0; error "row $row_number of $name is wider than the pitch"}
+            foreach terminal $found {
+                lassign $terminal tx ty net direction
+                if {$net eq $g && $net in $drains && $direction eq "down" && $ty > 0.2} {set direction up}
+                lappend terminals [list $tx $ty $net $direction]
+            }
+            set x [expr {$right - 0.13 + $gen(gap)}]
+        }
+        set gen(dry) 0
+        lappend rows [list $kind $body $entries $lmax $terminals]
     }
 
-    # draw each row between its gate channel and its strip channel
-    set y 0.3
-    set index 0
-    set terminals {}
-    foreach entry $rows {
-        lassign $entry kind row height
-        set gate_terms {}
-        set x 0.3
-        set body [expr {$kind eq "n" ? "VSS" : "VDD"}]
-        foreach instance $row {
-            lassign $device_of($instance) n model d g s b w l nf
-            set body $b
-            lappend gate_terms $g
+    # One channel below each row takes the drains of the row under it and the
+    # sources and gates of the row over it. Tracks reached from below come
+    # first, so that stubs from both sides at one x never cross.
+    set count [llength $rows]
+    for {set k 0} {$k <= $count} {incr k} {
+        set ups {}
+        set downs {}
+        if {$k > 0} {
+            foreach terminal [lindex $rows $k-1 4] {
+                if {[lindex $terminal 3] eq "up"} {lappend ups $terminal}
+            }
         }
-        set gate_nets [lsort -unique $gate_terms]
-        set gate_height [expr {[llength $gate_nets] * $gen(track) + 0.9}]
-        set ybase [expr {$y + $gate_height}]
+        if {$k < $count} {
+            foreach terminal [lindex $rows $k 4] {
+                if {[lindex $terminal 3] eq "down"} {lappend downs $terminal}
+            }
+        }
+        set up_nets [lsort -unique [lmap t $ups {lindex $t 2}]]
+        set down_nets [lsort -unique [lmap t $downs {lindex $t 2}]]
+        set shared [lmap net $up_nets {expr {$net in $down_nets ? $net : [continue]}}]
+        array unset below
+        foreach up $ups {
+            foreach down $downs {
+                lassign $up ux uy unet
+                lassign $down dx dy dnet
+                if {$unet ne $dnet && abs($ux - $dx) < 0.4 && $unet in $shared && $dnet in $shared} {
+                    lappend below($dnet) $unet
+                }
+            }
+        }
+        set ordered {}
+        set left $shared
+        while {[llength $left]} {
+            set ready [lmap net $left {
+                set wait 0
+                if {[info exists below($net)]} {
+                    foreach other $below($net) {if {$other ni $ordered} {set wait 1}}
+                }
+                expr {$wait ? [continue] : $net}
+            }]
+            if {![llength $ready]} {error "channel $k of $name cannot order $left"}
+            lappend ordered [lindex $ready 0]
+            set left [lsearch -all -inline -not -exact $left [lindex $ready 0]]
+        }
+        set nets {}
+        foreach net $up_nets {if {$net ni $shared} {lappend nets $net}}
+        set nets [concat $nets $ordered]
+        foreach net $down_nets {if {$net ni $shared} {lappend nets $net}}
+        lappend channels [list $nets $ups $downs]
+    }
 
-        # the row's devices, a tap at its left end
-        set strips {}
-        set gates {}
-        lappend strips [draw_tap [expr {$kind eq "n" ? "p" : "n"}] $body $x $ybase $height]
-        set x [expr {$x + 0.41 + 0.3}]
-        foreach instance $row {
-            lassign $device_of($instance) n model d g s b w l nf
-            lassign [draw_mos $model $d $g $s $w $l $nf $x $ybase] gx gnet dstrips xend yend
-            lappend gates [list $gx $gnet [expr {$ybase - 0.33}]]
-            set strips [concat $strips $dstrips]
-            set x [expr {$xend + 0.3}]
+    # draw rows and channels from the bottom
+    set y 0.2
+    set pins {}
+    set previous ""
+    for {set k 0} {$k <= $count} {incr k} {
+        lassign [lindex $channels $k] nets ups downs
+        set start [expr {$k > 0 ? $y + 0.1 : $y}]
+        set ybase [channel $name $k $nets $start]
+        foreach terminal $ups {
+            lassign $terminal tx ty net
+            stub $tx [expr {$ty + $row_base}] $track($k,$net)
+            lappend pins [list $k $net $tx]
         }
-        set right [expr {max($right, $x)}]
+        foreach terminal $downs {
+            lassign $terminal tx ty net
+            stub $tx [expr {$ty + $ybase}] $track($k,$net)
+            lappend pins [list $k $net $tx]
+        }
+        if {$k == $count} {
+            set y $ybase
+            break
+        }
+
+        lassign [lindex $rows $k] kind body entries lmax
+        draw_tap [expr {$kind eq "n" ? "p" : "n"}] $body 0.3 $ybase
+        set x $gen(first)
+        foreach entry $entries {
+            lassign $entry model d g s piece l
+            lassign [draw_piece $model $d $g $s $piece $l $x $ybase] found right
+            set x [expr {$right - 0.13 + $gen(gap)}]
+        }
+        set y [expr {$ybase + 2 * $gen(sd) + $lmax}]
+        set row_base $ybase
+
+        # consecutive p-rows share one well
         if {$kind eq "p"} {
-            set margin [expr {max(0.18, (0.84 - $height) / 2)}]
-            rect nwell 0 [expr {$ybase - $margin}] [expr {$x - 0.12}] [expr {$ybase + $height + $margin}]
+            set well_bottom [expr {$previous eq "p" ? $well_top : $ybase - 0.2}]
+            set well_top [expr {$y + 0.2}]
+            rect nwell 0 $well_bottom $gen(pitch) $well_top
         }
-
-        # gate channel tracks
-        set track_y [expr {$y + 0.45}]
-        foreach net $gate_nets {
-            set track($index,$net) $track_y
-            set track_y [expr {$track_y + $gen(track)}]
-        }
-        foreach gate $gates {
-            lassign $gate gx gnet gy
-            set ty $track($index,$gnet)
-            rect metal1 [expr {$gx - 0.115}] [expr {$ty - 0.16}] [expr {$gx + 0.115}] [expr {$gy + 0.145}]
-            lappend pins($index,$gnet) $gx
-        }
-        incr index
-
-        # strip channel above the row
-        set strip_nets {}
-        foreach strip $strips {lappend strip_nets [lindex $strip 1]}
-        set strip_nets [lsort -unique $strip_nets]
-        set y [expr {$ybase + $height + 0.45}]
-        set track_y [expr {$y + 0.3}]
-        foreach net $strip_nets {
-            set track($index,$net) $track_y
-            set track_y [expr {$track_y + $gen(track)}]
-        }
-        foreach strip $strips {
-            lassign $strip sx snet sy
-            set ty $track($index,$snet)
-            rect metal1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] [expr {$ty + 0.16}]
-            lappend pins($index,$snet) $sx
-        }
-        incr index
-        set y [expr {$track_y + 0.3}]
+        set previous $kind
     }
-    set top $y
+    set top [grid [expr {$y + 0.2}]]
+    foreach instance [array names drawn] {
+        lassign $device_of($instance) n model d g s b w l nf
+        if {$model eq "cap"} continue
+        lassign [pieces $w] count
+        if {$drawn($instance) != $count} {error "$instance of $name needs $count pieces in the plan, not $drawn($instance)"}
+    }
 
-    # nets that need a column: ports and nets in more than one channel
-    foreach key [array names pins] {
+    # each net's track span per channel
+    foreach pin $pins {
+        lassign $pin channel net tx
+        lappend xs($channel,$net) $tx
+    }
+    foreach key [array names xs] {
         lassign [split $key ,] channel net
         lappend channels_of($net) $channel
     }
-    set x [expr {$right + 0.3}]
-    foreach net [lsort [array names channels_of]] {
-        if {[llength $channels_of($net)] > 1 || $net in $ports} {
-            set column_x($net) [expr {$x + 0.2}]
-            set x [expr {$x + $gen(column)}]
+
+    # lanes: fixed ones first, then any net in more than one channel or a port
+    set order {}
+    foreach net [array names channels_of] {
+        set ys {}
+        foreach channel $channels_of($net) {lappend ys $track($channel,$net)}
+        set ys [lsort -real $ys]
+        set lands($net) $ys
+        if {[dict exists $lanes $net]} {
+            continue
+        }
+        if {[llength $ys] > 1 || $net in $ports} {lappend order [list $net [expr {[lindex $ys end] - [lindex $ys 0]}]]}
+    }
+    foreach net [dict keys $lanes] {
+        lassign [dict get $lanes $net] position layer reach
+        if {![info exists lands($net)]} {set lands($net) {}}
+        set ys $lands($net)
+        set low [expr {[llength $ys] ? [lindex $ys 0] - $gen(lane) : $top}]
+        set high [expr {[llength $ys] ? [lindex $ys end] + $gen(lane) : 0}]
+        if {$reach in {down both}} {set low 0}
+        if {$reach in {up both}} {set high $top}
+        set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
+        if {![lane_free $position $layer $low $high $lands($net)]} {error "fixed lane of $net in $name clashes"}
+        lappend placed($position) [list $layer $low $high $lands($net)]
+        set lane_of($net) [list $position $layer $low $high]
+    }
+    # longest nets first, on metal4 when they are long
+    foreach item [lsort -real -decreasing -index 1 $order] {
+        lassign $item net length
+        set ys $lands($net)
+        set low [expr {[lindex $ys 0] - $gen(lane)}]
+        set high [expr {max([lindex $ys end] + $gen(lane), $low + 0.75)}]
+        set found 0
+        set layers [expr {$length > 8 ? {metal4 metal3} : {metal3 metal4}}]
+        foreach layer $layers {
+            for {set position 0} {$position < [llength $gen(lanes)]} {incr position} {
+                if {[lane_free $position $layer $low $high $ys]} {
+                    lappend placed($position) [list $layer $low $high $ys]
+                    set lane_of($net) [list $position $layer $low $high]
+                    set found 1
+                    break
+                }
+            }
+            if {$found} break
+        }
+        if {!$found} {
+            foreach key [lsort [array names lane_of]] {puts "  lane $key: $lane_of($key)"}
+            error "no lane left for $net in $name"
         }
     }
-    set width [expr {$x + 0.1}]
 
-    # tracks, vias and columns
-    foreach key [array names pins] {
+    # tracks, lanes and the vias between them
+    foreach key [array names xs] {
         lassign [split $key ,] channel net
         set ty $track($channel,$net)
-        set xs [lsort -real $pins($key)]
-        set x1 [expr {[lindex $xs 0] - 0.16}]
-        set x2 [expr {[lindex $xs end] + 0.16}]
-        if {[info exists column_x($net)]} {
-            set x2 [expr {$column_x($net) + 0.2}]
-            via2_at $column_x($net) $ty
-            lappend column_ys($net) $ty
+        set sorted [lsort -real $xs($key)]
+        set x1 [expr {[lindex $sorted 0] - 0.16}]
+        set x2 [expr {[lindex $sorted end] + 0.16}]
+        if {[info exists lane_of($net)]} {
+            lassign $lane_of($net) position layer
+            set lx [lindex $gen(lanes) $position]
+            set x1 [expr {min($x1, $lx - 0.2)}]
+            set x2 [expr {max($x2, $lx + 0.2)}]
+            via2_at $lx $ty
+            if {$layer eq "metal4"} {
+                rect metal3 [expr {$lx - $gen(lane)}] [expr {$ty - 0.365}] [expr {$lx + $gen(lane)}] [expr {$ty + 0.365}]
+                via3_at $lx $ty
+            }
         }
         rect metal2 $x1 [expr {$ty - 0.145}] $x2 [expr {$ty + 0.145}]
-        foreach px $xs {
-            via1_at $px $ty
-            rect metal1 [expr {$px - 0.13}] [expr {$ty - 0.16}] [expr {$px + 0.13}] [expr {$ty + 0.16}]
-        }
     }
-    foreach net [array names column_x] {
-        set ys [lsort -real $column_ys($net)]
-        set y2 [expr {[lindex $ys end] + 0.2}]
-        if {$net in $ports} {set y2 $top}
-        set cx $column_x($net)
-        rect metal3 [expr {$cx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.2}] $y2
+    foreach net [array names lane_of] {
+        lassign $lane_of($net) position layer low high
+        set lx [lindex $gen(lanes) $position]
+        rect $layer [expr {$lx - $gen(lane)}] $low [expr {$lx + $gen(lane)}] $high
         if {$net in $ports} {
-            label_at $net metal3 $cx [expr {$top - 0.2}]
+            label_at $net $layer $lx [grid [expr {($low + $high) / 2}]]
         }
+        set gen($name,lane,$net) $lane_of($net)
     }
-    set gen($name,width) $width
+    set gen($name,width) $gen(pitch)
     set gen($name,height) $top
-    foreach net [array names column_x] {set gen($name,$net) $column_x($net)}
-    property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($top * 200)}]"
+    boundary $gen(pitch) $top
 }
 
 # flag latch plan, rows from the bottom
 set plan(flag_latch) {
-    {MIMN MD1N MD2N MD3N MRN1 MRN2 MFN1 MFN2 MOPN}
-    {MIMP MD1P MD2P MD3P MRP1 MRP2 MFP1 MFP2 MOPP}
-    {MHP1 MHP2 MSP1 MSP2 MHN1 MHN2 MSN1 MSN2 MONN}
-    {MUP1 MUP2 MUP3 MUP4 MUN1 MUN2 MUN3 MUN4 MONP}
+    {MIMN MD1N MD2N}
+    {MIMP MD1P MD2P}
+    {MD3P MRP1 MRP2}
+    {MD3N MRN1 MRN2/flip}
+    {MHP1 MHP2/flip MOPN}
+    {MSP1 MSP2/flip}
+    {MUP1 MUP2 MOPP}
+    {MUP3 MUP4}
+    {MFP1 MFP2}
+    {MFN1 MFN2/flip}
+    {MSN1 MSN2/flip}
+    {MHN1 MHN2/flip MONN}
+    {MUN1 MUN2}
+    {MUN3 MUN4 MONP}
+}
+
+# lanes that carry a net on to the cell above
+set lanes(flag_latch) {
+    VDD {0 m4 up} VSS {6 m4 up} MASK {2 m4 up} FIREN {3 m4 up} FIREP {4 m4 up}
 }
 
 set netlists ../netlist
@@ -487,7 +687,7 @@ if {[catch {
     }
     foreach name {flag_latch} {
         puts "drawing $name"
-        generate $name $netlists/$name.spice $plan($name)
+        generate $name $netlists/$name.spice $plan($name) $lanes($name)
         save $name
         puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um"
     }
