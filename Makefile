@@ -133,7 +133,16 @@ KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 layout: $(LAYOUT)/drawn
 
-$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS)
+# Schematics for LVS: a sensing cell's netlist with the dummies at the ends
+# of its unit rows, which netgen keeps
+DUMMY_CELLS := sense_vdd sense_gnd
+LVS_NETLISTS := $(DUMMY_CELLS:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice layout/%.dummies
+	@mkdir -p $(@D)
+	awk -v dummies=layout/$*.dummies '/^\*\*\.ends/ {while ((getline line < dummies) > 0) print line} {print}' $< > $@
+
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS)
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
 	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }

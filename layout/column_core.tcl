@@ -240,6 +240,18 @@ set gen(limit) 4.42
 set gen(widest) 2.9
 set gen(gap) 0.83
 
+# set the width that the following cells span; lanes keep their 0.63 um pitch
+proc use_pitch {width widest} {
+    global gen
+    set gen(pitch) $width
+    set gen(limit) [expr {$width - 0.25}]
+    set gen(widest) $widest
+    set gen(lanes) {}
+    for {set x 0.4} {$x < $width - 0.37} {set x [expr {$x + 0.63}]} {
+        lappend gen(lanes) [grid $x]
+    }
+}
+
 # read the devices of one subcircuit: name model d g s b w l nf
 proc read_devices {file} {
     set handle [open $file]
@@ -375,11 +387,12 @@ proc channel {name index nets y} {
 # Does a lane on layer at position over span with landing points clash with
 # what is already placed there? A metal4 lane lands through a metal3 pad, so
 # it also clashes with a metal3 lane at the same position.
-proc lane_free {position layer low high lands} {
+proc lane_free {position layer low high lands {past_caps 0}} {
     global placed
     if {![info exists placed($position)]} {return 1}
     foreach other $placed($position) {
-        lassign $other olayer olow ohigh olands
+        lassign $other olayer olow ohigh olands kind
+        if {$past_caps && $kind eq "cap"} continue
         if {$olayer eq $layer} {
             if {$low < $ohigh + 0.7 && $high > $olow - 0.7} {return 0}
             continue
@@ -394,13 +407,33 @@ proc lane_free {position layer low high lands} {
     return 1
 }
 
-# draw a cell from its netlist and plan. The plan lists rows from the bottom,
+# draw a MIM capacitor with its mimcap's lower-left corner at x y; returns the
+# stubs that take its plates to their lanes as {net y layer x}
+proc draw_cap {c0 c1 w l x y} {
+    set x1 [expr {$x + $w}]
+    set y1 [expr {$y + $l}]
+    rect metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]
+    rect mimcap $x $y $x1 $y1
+    rect metal4 [expr {$x + 0.02}] [expr {$y + 0.02}] [expr {$x1 - 0.02}] [expr {$y1 - 0.02}]
+    rect mimcc [expr {$x + 0.08}] [expr {$y + 0.08}] [expr {$x1 - 0.08}] [expr {$y1 - 0.08}]
+    return [list [list $c0 [grid [expr {$y1 - 0.6}]] metal4 $x] [list $c1 [grid [expr {$y + 0.6}]] metal3 $x]]
+}
+
+# Draw a cell from its netlist and plan. The plan lists rows from the bottom,
 # each a list of device names (a folded device once per piece, "/flip" to put
 # its drain below). Lanes maps a net to {position layer reach}, where reach is
-# up, down or both: the edges of the cell that its lane must reach, so that a
-# cell above or below continues it.
-proc generate {name netlist plan lanes} {
+# up, down or both: the edges of the rows that its lane must reach, so that a
+# cell above or below continues it. Options may hold: caps, a list of
+# {instance x y} for each MIM capacitor (its mimcap's lower-left corner);
+# reserved, lane positions kept free over the whole cell for wires of other
+# cells; straps, nets whose tracks run across the whole cell so that they abut
+# the next column's; height, the least height of the cell.
+proc generate {name netlist plan lanes {options {}}} {
     global gen track placed
+    set caps [expr {[dict exists $options caps] ? [dict get $options caps] : {}}]
+    set reserved [expr {[dict exists $options reserved] ? [dict get $options reserved] : {}}]
+    set straps [expr {[dict exists $options straps] ? [dict get $options straps] : {}}]
+    set least [expr {[dict exists $options height] ? [dict get $options height] : 0}]
     fresh $name
     set channels {}
     array unset track
@@ -552,12 +585,47 @@ proc generate {name netlist plan lanes} {
         }
         set previous $kind
     }
-    set top [grid [expr {$y + 0.2}]]
+    set rows_top [grid [expr {$y + 0.2}]]
+    set least [expr [string map [list rows $rows_top] $least]]
+    set top [grid [expr {max($rows_top, $least)}]]
+
+    # capacitors, and the lane positions that each one blocks
+    set stubs {}
+    foreach cap $caps {
+        lassign $cap instance cx cy
+        set cy [expr [string map [list rows $rows_top] $cy]]
+        if {![info exists device_of($instance)]} {error "$name has no capacitor $instance"}
+        lassign $device_of($instance) n model c0 c1 - - w l
+        incr drawn($instance)
+        foreach stub [draw_cap $c0 $c1 $w $l $cx $cy] {lappend stubs $stub}
+        for {set position 0} {$position < [llength $gen(lanes)]} {incr position} {
+            set lx [lindex $gen(lanes) $position]
+            if {$lx + $gen(lane) > $cx - 1.36 && $lx - $gen(lane) < $cx + $w + 1.36} {
+                foreach layer {metal3 metal4} {
+                    lappend placed($position) [list $layer [expr {$cy - 0.9}] [expr {$cy + $l + 0.9}] {} cap]
+                }
+            }
+        }
+    }
     foreach instance [array names drawn] {
         lassign $device_of($instance) n model d g s b w l nf
-        if {$model eq "cap"} continue
+        if {$model eq "cap"} {
+            if {$drawn($instance) != 1} {error "capacitor $instance of $name is not placed once"}
+            continue
+        }
         lassign [pieces $w] count
         if {$drawn($instance) != $count} {error "$instance of $name needs $count pieces in the plan, not $drawn($instance)"}
+    }
+    foreach entry $reserved {
+        lassign $entry position layers low high
+        if {$low eq ""} {set low 0}
+        if {$high eq ""} {set high top}
+        set low [expr [string map [list rows $rows_top top $top] $low]]
+        set high [expr [string map [list rows $rows_top top $top] $high]]
+        foreach layer $layers {
+            set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
+            lappend placed($position) [list $layer $low $high {}]
+        }
     }
 
     # each net's track span per channel
@@ -571,10 +639,20 @@ proc generate {name netlist plan lanes} {
     }
 
     # lanes: fixed ones first, then any net in more than one channel or a port
+    foreach stub $stubs {
+        lassign $stub net sy layer
+        lappend channels_of($net) cap
+        lappend stub_of($net) $stub
+    }
     set order {}
     foreach net [array names channels_of] {
         set ys {}
-        foreach channel $channels_of($net) {lappend ys $track($channel,$net)}
+        foreach channel $channels_of($net) {
+            if {$channel ne "cap"} {lappend ys $track($channel,$net)}
+        }
+        if {[info exists stub_of($net)]} {
+            foreach stub $stub_of($net) {lappend ys [lindex $stub 1]}
+        }
         set ys [lsort -real $ys]
         set lands($net) $ys
         if {[dict exists $lanes $net]} {
@@ -589,23 +667,47 @@ proc generate {name netlist plan lanes} {
         set low [expr {[llength $ys] ? [lindex $ys 0] - $gen(lane) : $top}]
         set high [expr {[llength $ys] ? [lindex $ys end] + $gen(lane) : 0}]
         if {$reach in {down both}} {set low 0}
-        if {$reach in {up both}} {set high $top}
+        if {$reach in {up both}} {set high [expr {max($high, $rows_top)}]}
         set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
+        if {[info exists stub_of($net)] && ![stubs_free $stub_of($net) $position $layer]} {
+            error "fixed lane of $net in $name cannot reach its capacitor"
+        }
         if {![lane_free $position $layer $low $high $lands($net)]} {error "fixed lane of $net in $name clashes"}
         lappend placed($position) [list $layer $low $high $lands($net)]
         set lane_of($net) [list $position $layer $low $high]
     }
-    # longest nets first, on metal4 when they are long
+    # Capacitor nets first, then the longest, on metal4 when they are long.
+    # Only capacitor nets search from the left, where the caps leave room.
+    set cap_first {}
+    set others {}
     foreach item [lsort -real -decreasing -index 1 $order] {
+        set net [lindex $item 0]
+        if {[info exists stub_of($net)]} {
+            lappend cap_first [list $net [lindex $item 1] [tcl::mathfunc::max {*}[lmap stub $stub_of($net) {lindex $stub 1}]]]
+        } else {
+            lappend others $item
+        }
+    }
+    # a lower cap's stubs cross the lanes to its right, so higher caps go left
+    set cap_first [lsort -real -decreasing -index 2 $cap_first]
+    foreach item [concat $cap_first $others] {
         lassign $item net length
         set ys $lands($net)
         set low [expr {[lindex $ys 0] - $gen(lane)}]
         set high [expr {max([lindex $ys end] + $gen(lane), $low + 0.75)}]
         set found 0
         set layers [expr {$length > 8 ? {metal4 metal3} : {metal3 metal4}}]
+        if {[info exists stub_of($net)]} {
+            set layers [lsort -unique [lmap stub $stub_of($net) {lindex $stub 2}]]
+            if {[llength $layers] > 1} {error "$net of $name is on both plates"}
+        }
+        set positions {}
+        for {set position 0} {$position < [llength $gen(lanes)]} {incr position} {lappend positions $position}
+        if {![info exists stub_of($net)]} {set positions [lreverse $positions]}
         foreach layer $layers {
-            for {set position 0} {$position < [llength $gen(lanes)]} {incr position} {
-                if {[lane_free $position $layer $low $high $ys]} {
+            foreach position $positions {
+                if {![lane_free $position $layer $low $high $ys]} continue
+                if {![info exists stub_of($net)] || [stubs_free $stub_of($net) $position $layer]} {
                     lappend placed($position) [list $layer $low $high $ys]
                     set lane_of($net) [list $position $layer $low $high]
                     set found 1
@@ -616,6 +718,8 @@ proc generate {name netlist plan lanes} {
         }
         if {!$found} {
             foreach key [lsort [array names lane_of]] {puts "  lane $key: $lane_of($key)"}
+            puts "  $net lands: $ys"
+            foreach key [lsort -integer [array names placed]] {puts "  position $key: [lmap e $placed($key) {lrange $e 0 2}]"}
             error "no lane left for $net in $name"
         }
     }
@@ -625,6 +729,13 @@ proc generate {name netlist plan lanes} {
         lassign [split $key ,] channel net
         set ty $track($channel,$net)
         set sorted [lsort -real $xs($key)]
+
+        # join the via pads of stubs that land too close to stand apart
+        foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
+            if {$right - $left > 0.001 && $right - $left < 0.6} {
+                rect metal1 [expr {$left - 0.13}] [expr {$ty - 0.16}] [expr {$right + 0.13}] [expr {$ty + 0.16}]
+            }
+        }
         set x1 [expr {[lindex $sorted 0] - 0.16}]
         set x2 [expr {[lindex $sorted end] + 0.16}]
         if {[info exists lane_of($net)]} {
@@ -638,7 +749,16 @@ proc generate {name netlist plan lanes} {
                 via3_at $lx $ty
             }
         }
+        if {$net in $straps} {
+            set x1 0
+            set x2 $gen(pitch)
+        }
         rect metal2 $x1 [expr {$ty - 0.145}] $x2 [expr {$ty + 0.145}]
+    }
+    foreach stub $stubs {
+        lassign $stub net sy layer cx
+        set lx [lindex $gen(lanes) [lindex $lane_of($net) 0]]
+        rect $layer [expr {$lx - $gen(lane)}] [expr {$sy - 0.2}] [expr {$cx + 0.5}] [expr {$sy + 0.2}]
     }
     foreach net [array names lane_of] {
         lassign $lane_of($net) position layer low high
@@ -651,7 +771,35 @@ proc generate {name netlist plan lanes} {
     }
     set gen($name,width) $gen(pitch)
     set gen($name,height) $top
+    set gen($name,rows) $rows_top
+    foreach key [array names track] {
+        lassign [split $key ,] channel net
+        if {$net in $straps} {lappend gen($name,strap,$net) $track($key)}
+    }
     boundary $gen(pitch) $top
+}
+
+# Can the stubs of a net reach their capacitors from a lane at position on
+# layer? Each crosses the positions between the lane and its capacitor, and
+# those crossings are kept for it.
+proc stubs_free {stubs position layer} {
+    global gen placed
+    set lx [lindex $gen(lanes) $position]
+    set crossings {}
+    foreach stub $stubs {
+        lassign $stub net sy stub_layer cx
+        if {$stub_layer ne $layer || $lx > $cx - 1.53} {return 0}
+        for {set other [expr {$position + 1}]} {$other < [llength $gen(lanes)]} {incr other} {
+            if {[lindex $gen(lanes) $other] > $cx} break
+            if {![lane_free $other $layer [expr {$sy - 0.2}] [expr {$sy + 0.2}] {} 1]} {return 0}
+            lappend crossings [list $other [list $layer [expr {$sy - 0.2}] [expr {$sy + 0.2}] {}]]
+        }
+    }
+    foreach crossing $crossings {
+        lassign $crossing other entry
+        lappend placed($other) $entry
+    }
+    return 1
 }
 
 # flag latch plan, rows from the bottom
@@ -672,6 +820,53 @@ set plan(flag_latch) {
     {MUN3 MUN4 MONP}
 }
 
+# Sensing cells
+# The sensing cells span the column's three bitcell pitches. The array keeps
+# the left pitch above them and the caps of sense_vdd's replica and coupling
+# stand beside it, so those caps are drawn in sense_vdd at the heights of the
+# array (from rows + 2.3). sense_gnd's replica cap stands above them and its
+# lanes pass at positions 0 and 1, which sense_vdd keeps free, as it keeps
+# position 2 for GNDV up to the array. Unit rows end in a dummy at each side
+# (XDU, listed in layout/CELL.dummies).
+
+set column(width) 14.01
+set column(junction) 2.3
+set column(array) 36.2
+
+set plan(sense_vdd) {
+    {MWR0 MWR1 MWR2 MWR3 MWG MIWN MMK MI1N MI2N}
+    {MIWP MB MCL MF1 MI1P MI2P MPB}
+    {MF2 MN1 MN2 MCN}
+    {DU1L US[0] UR[0] US[1] UR[1] UR[2] US[2] UR[3] US[3] DU1R}
+    {DU2L US[4] UR[4] US[5] UT2 UT3[0] UT3[1] UT1[0] UT1[1] DU2R}
+    {DU3L UT0[0] UT0[1] UT0[2] UT0[3] UG[0] UG[1] DU3R}
+    {MCM MLK MQR MQS}
+    {MKR MKS MN3 MDR MDS}
+    {MS MR MP1B MP2B}
+    {MP1A MP2A MP2A MP1A}
+    {MCA MCA/flip MCA}
+    {MCA/flip MCA MCA/flip}
+    {MCA MCA}
+    {MCB/flip MCB MCB/flip}
+    {MCB MCB/flip MCB}
+    {MCB/flip MCB MCB/flip}
+    {MCB MCB}
+}
+set lanes(sense_vdd) {
+    VDDV {6 m4 up}
+}
+set options(sense_vdd) {
+    caps {
+        {CSS 6.27 rows+1.25}
+        {CR 6.77 rows+9.75}
+        {CSR 6.27 rows+17.75}
+        {CG 6.27 rows+26.25}
+    }
+    reserved {{0 {m3 m4}} {1 m4} {2 m4 0 rows+2.3}}
+    straps {VDD VSS VBN CAL}
+    height rows+38.5
+}
+
 # lanes that carry a net on to the cell above
 set lanes(flag_latch) {
     VDD {0 m4 up} VSS {6 m4 up} MASK {2 m4 up} FIREN {3 m4 up} FIREP {4 m4 up}
@@ -690,6 +885,13 @@ if {[catch {
         generate $name $netlists/$name.spice $plan($name) $lanes($name)
         save $name
         puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um"
+    }
+    use_pitch $column(width) 3.5
+    foreach name {sense_vdd} {
+        puts "drawing $name"
+        generate $name ../lvs/$name.spice $plan($name) $lanes($name) $options($name)
+        save $name
+        puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um, rows [format %.2f $gen($name,rows)] um"
     }
 } problem]} {
     puts "FAILED $problem"
