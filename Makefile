@@ -19,7 +19,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean \
-	layout layout-drc layout-klayout
+	layout layout-drc layout-klayout layout-abut
 
 all: venv netlists logic
 
@@ -155,6 +155,13 @@ layout-drc: layout
 	@grep -A3 '^rule \|^FAILED' $(LAYOUT)/drc-$(LAYOUT_CELL).log || true
 	@grep '^drc ' $(LAYOUT)/drc-$(LAYOUT_CELL).log
 	@grep -q '^drc $(LAYOUT_CELL): 0$$' $(LAYOUT)/drc-$(LAYOUT_CELL).log
+
+# Magic's full rules on a row of four copies, mirrored at both ends
+layout-abut: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/abut.tcl </dev/null > abut-$(LAYOUT_CELL).log 2>&1
+	@grep -A3 '^rule \|^FAILED' $(LAYOUT)/abut-$(LAYOUT_CELL).log || true
+	@grep '^abut ' $(LAYOUT)/abut-$(LAYOUT_CELL).log
+	@grep -q '^abut $(LAYOUT_CELL): 0$$' $(LAYOUT)/abut-$(LAYOUT_CELL).log
 
 # the kit's KLayout deck on one thread; it prints no total, so the items are counted
 layout-klayout: layout

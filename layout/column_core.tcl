@@ -273,8 +273,10 @@ proc read_devices {file} {
         regexp { W=([0-9.]+)} $line -> w
         regexp { L=([0-9.]+)} $line -> l
         regexp { nf=([0-9]+)} $line -> nf
+        set m 1
+        regexp { m=([0-9]+)} $line -> m
         regsub {sky130_fd_pr__} $model {} model
-        lappend devices [list $name $model $d $g $s $b $w $l $nf]
+        lappend devices [list $name $model $d $g $s $b $w $l $nf $m]
     }
     return $devices
 }
@@ -385,8 +387,10 @@ proc channel {name index nets y} {
 }
 
 # Does a lane on layer at position over span with landing points clash with
-# what is already placed there? A metal4 lane lands through a metal3 pad, so
-# it also clashes with a metal3 lane at the same position.
+# what is already placed there? A metal4 lane lands on a track through a
+# metal3 pad, so it also clashes with a metal3 lane at the same position. A
+# top-plate stub that meets its lane on metal4 needs no pad, so a metal3 lane
+# can pass under a capacitor net's lane.
 proc lane_free {position layer low high lands {past_caps 0}} {
     global placed
     if {![info exists placed($position)]} {return 1}
@@ -420,8 +424,9 @@ proc draw_cap {c0 c1 w l x y} {
 }
 
 # Draw a cell from its netlist and plan. The plan lists rows from the bottom,
-# each a list of device names (a folded device once per piece, "/flip" to put
-# its drain below). Lanes maps a net to {position layer reach}, where reach is
+# each a list of device names (a folded device once per piece, a device with
+# m once per piece of each copy, NAME*N for N pieces, "/flip" to put its drain
+# below). Lanes maps a net to {position layer reach}, where reach is
 # up, down or both: the edges of the rows that its lane must reach, so that a
 # cell above or below continues it. Options may hold: caps, a list of
 # {instance x y} for each MIM capacitor (its mimcap's lower-left corner);
@@ -429,7 +434,7 @@ proc draw_cap {c0 c1 w l x y} {
 # cells; straps, nets whose tracks run across the whole cell so that they abut
 # the next column's; height, the least height of the cell.
 proc generate {name netlist plan lanes {options {}}} {
-    global gen track placed
+    global gen track placed hop
     set caps [expr {[dict exists $options caps] ? [dict get $options caps] : {}}]
     set reserved [expr {[dict exists $options reserved] ? [dict get $options reserved] : {}}]
     set straps [expr {[dict exists $options straps] ? [dict get $options straps] : {}}]
@@ -438,6 +443,7 @@ proc generate {name netlist plan lanes {options {}}} {
     set channels {}
     array unset track
     array unset placed
+    array unset hop
     set ports {}
     set handle [open $netlist]
     foreach line [split [read $handle] \n] {
@@ -458,7 +464,15 @@ proc generate {name netlist plan lanes {options {}}} {
         set kind ""
         set body ""
         set lmax 0
+        set expanded {}
         foreach entry $row {
+            if {[regexp {^(.*)\*([0-9]+)$} $entry -> base times]} {
+                lappend expanded {*}[lrepeat $times $base]
+            } else {
+                lappend expanded $entry
+            }
+        }
+        foreach entry $expanded {
             lassign [split $entry /] instance flip
             if {![info exists device_of($instance)]} {error "$name has no device $instance"}
             lassign $device_of($instance) n model d g s b w l nf
@@ -608,12 +622,13 @@ proc generate {name netlist plan lanes {options {}}} {
         }
     }
     foreach instance [array names drawn] {
-        lassign $device_of($instance) n model d g s b w l nf
+        lassign $device_of($instance) n model d g s b w l nf m
         if {$model eq "cap"} {
             if {$drawn($instance) != 1} {error "capacitor $instance of $name is not placed once"}
             continue
         }
         lassign [pieces $w] count
+        set count [expr {$count * $m}]
         if {$drawn($instance) != $count} {error "$instance of $name needs $count pieces in the plan, not $drawn($instance)"}
     }
     foreach entry $reserved {
@@ -650,6 +665,7 @@ proc generate {name netlist plan lanes {options {}}} {
         foreach channel $channels_of($net) {
             if {$channel ne "cap"} {lappend ys $track($channel,$net)}
         }
+        set pads($net) [lsort -real $ys]
         if {[info exists stub_of($net)]} {
             foreach stub $stub_of($net) {lappend ys [lindex $stub 1]}
         }
@@ -663,18 +679,25 @@ proc generate {name netlist plan lanes {options {}}} {
     foreach net [dict keys $lanes] {
         lassign [dict get $lanes $net] position layer reach
         if {![info exists lands($net)]} {set lands($net) {}}
+        if {![info exists pads($net)]} {set pads($net) {}}
         set ys $lands($net)
         set low [expr {[llength $ys] ? [lindex $ys 0] - $gen(lane) : $top}]
         set high [expr {[llength $ys] ? [lindex $ys end] + $gen(lane) : 0}]
         if {$reach in {down both}} {set low 0}
         if {$reach in {up both}} {set high [expr {max($high, $rows_top)}]}
         set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
+        if {![lane_free $position $layer $low $high $pads($net)]} {error "fixed lane of $net in $name clashes"}
+        lappend placed($position) [list $layer $low $high $pads($net)]
+        set lane_of($net) [list $position $layer $low $high]
+    }
+
+    # route the fixed lanes' stubs once every fixed lane stands, so that a
+    # stub hops over a fixed lane on its way instead of blocking it
+    foreach net [dict keys $lanes] {
+        lassign $lane_of($net) position layer
         if {[info exists stub_of($net)] && ![stubs_free $stub_of($net) $position $layer]} {
             error "fixed lane of $net in $name cannot reach its capacitor"
         }
-        if {![lane_free $position $layer $low $high $lands($net)]} {error "fixed lane of $net in $name clashes"}
-        lappend placed($position) [list $layer $low $high $lands($net)]
-        set lane_of($net) [list $position $layer $low $high]
     }
     # Capacitor nets first, then the longest, on metal4 when they are long.
     # Only capacitor nets search from the left, where the caps leave room.
@@ -706,9 +729,9 @@ proc generate {name netlist plan lanes {options {}}} {
         if {![info exists stub_of($net)]} {set positions [lreverse $positions]}
         foreach layer $layers {
             foreach position $positions {
-                if {![lane_free $position $layer $low $high $ys]} continue
+                if {![lane_free $position $layer $low $high $pads($net)]} continue
                 if {![info exists stub_of($net)] || [stubs_free $stub_of($net) $position $layer]} {
-                    lappend placed($position) [list $layer $low $high $ys]
+                    lappend placed($position) [list $layer $low $high $pads($net)]
                     set lane_of($net) [list $position $layer $low $high]
                     set found 1
                     break
@@ -758,7 +781,18 @@ proc generate {name netlist plan lanes {options {}}} {
     foreach stub $stubs {
         lassign $stub net sy layer cx
         set lx [lindex $gen(lanes) [lindex $lane_of($net) 0]]
-        rect $layer [expr {$lx - $gen(lane)}] [expr {$sy - 0.2}] [expr {$cx + 0.5}] [expr {$sy + 0.2}]
+        if {$hop($net,$sy) eq ""} {
+            rect $layer [expr {$lx - $gen(lane)}] [expr {$sy - 0.2}] [expr {$cx + 0.5}] [expr {$sy + 0.2}]
+            if {$layer ne [lindex $lane_of($net) 1]} {via3_at $lx $sy}
+            continue
+        }
+
+        # top plate down to a metal3 pad, then on metal3 to the lane
+        set hx [lindex $gen(lanes) $hop($net,$sy)]
+        rect metal4 [expr {$hx - $gen(lane)}] [expr {$sy - 0.2}] [expr {$cx + 0.5}] [expr {$sy + 0.2}]
+        via3_at $hx $sy
+        rect metal3 [expr {$lx - $gen(lane)}] [expr {$sy - 0.2}] [expr {$hx + $gen(lane)}] [expr {$sy + 0.2}]
+        via3_at $lx $sy
     }
     foreach net [array names lane_of] {
         lassign $lane_of($net) position layer low high
@@ -783,23 +817,67 @@ proc generate {name netlist plan lanes {options {}}} {
 # layer? Each crosses the positions between the lane and its capacitor, and
 # those crossings are kept for it.
 proc stubs_free {stubs position layer} {
-    global gen placed
+    global gen placed hop
     set lx [lindex $gen(lanes) $position]
     set crossings {}
+    set hops {}
     foreach stub $stubs {
         lassign $stub net sy stub_layer cx
-        if {$stub_layer ne $layer || $lx > $cx - 1.53} {return 0}
-        for {set other [expr {$position + 1}]} {$other < [llength $gen(lanes)]} {incr other} {
-            if {[lindex $gen(lanes) $other] > $cx} break
-            if {![lane_free $other $layer [expr {$sy - 0.2}] [expr {$sy + 0.2}] {} 1]} {return 0}
-            lappend crossings [list $other [list $layer [expr {$sy - 0.2}] [expr {$sy + 0.2}] {}]]
-        }
+        if {$lx > $cx - 1.53} {return 0}
+        set route [stub_route $position $layer $stub_layer $sy $cx]
+        if {$route eq "none"} {return 0}
+        lassign $route via entries
+        lappend crossings {*}$entries
+        lappend hops $net,$sy $via
     }
     foreach crossing $crossings {
         lassign $crossing other entry
         lappend placed($other) $entry
     }
+    array set hop $hops
     return 1
+}
+
+# The way of one stub from the lane at position to its capacitor at cx, as
+# {hop crossings}, or none. A stub runs straight on its plate's layer where
+# it can, and a bottom-plate stub lands on a metal4 lane through a via3.
+# Otherwise a top-plate stub drops to a metal3 pad at a lane position at
+# least 1.53 um from the mimcap and runs on metal3 from there to its lane,
+# under the metal4 lanes between.
+proc stub_route {position layer stub_layer sy cx} {
+    global gen
+    set low [expr {$sy - 0.2}]
+    set high [expr {$sy + 0.2}]
+    set count [llength $gen(lanes)]
+    if {$stub_layer eq "metal4" && $layer eq "metal3"} {return none}
+
+    # try the straight stub
+    set crossings {}
+    set free 1
+    set first [expr {$stub_layer eq $layer ? $position + 1 : $position}]
+    for {set other $first} {$other < $count && [lindex $gen(lanes) $other] <= $cx} {incr other} {
+        if {![lane_free $other $stub_layer $low $high {} 1]} {set free 0; break}
+        lappend crossings [list $other [list $stub_layer $low $high {}]]
+    }
+    if {$free} {return [list "" $crossings]}
+    if {$stub_layer ne "metal4"} {return none}
+
+    # try each hop position from the lane outwards
+    for {set via [expr {$position + 1}]} {$via < $count && [lindex $gen(lanes) $via] <= $cx - 1.53} {incr via} {
+        if {![lane_free $via metal4 $low $high [list $sy]]} continue
+        set crossings [list [list $via [list metal4 $low $high [list $sy]]]]
+        set free 1
+        for {set other $position} {$other < $via} {incr other} {
+            if {![lane_free $other metal3 $low $high {} 1]} {set free 0; break}
+            lappend crossings [list $other [list metal3 $low $high {}]]
+        }
+        for {set other [expr {$via + 1}]} {$free && $other < $count && [lindex $gen(lanes) $other] <= $cx} {incr other} {
+            if {![lane_free $other metal4 $low $high {} 1]} {set free 0; break}
+            lappend crossings [list $other [list metal4 $low $high {}]]
+        }
+        if {$free} {return [list $via $crossings]}
+    }
+    return none
 }
 
 # flag latch plan, rows from the bottom
@@ -824,10 +902,13 @@ set plan(flag_latch) {
 # The sensing cells span the column's three bitcell pitches. The array keeps
 # the left pitch above them and the caps of sense_vdd's replica and coupling
 # stand beside it, so those caps are drawn in sense_vdd at the heights of the
-# array (from rows + 2.3). sense_gnd's replica cap stands above them and its
-# lanes pass at positions 0 and 1, which sense_vdd keeps free, as it keeps
-# position 2 for GNDV up to the array. Unit rows end in a dummy at each side
-# (XDU, listed in layout/CELL.dummies).
+# array (from rows + 2.3). sense_gnd sits below sense_vdd, with its coupling
+# caps in a band of 32 um above its own rows and its replica cap above
+# sense_vdd's. Its lanes pass sense_vdd at positions 0 (VSS) and 2 (rep),
+# which sense_vdd keeps free, as it keeps position 1 for GNDV up to the array.
+# GNDV lies left of rep, so only GNDV's own stub crosses a rail lane, with a
+# metal3 hop. Unit rows end in a dummy at each side (XDU, listed in
+# layout/CELL.dummies).
 
 set column(width) 14.01
 set column(junction) 2.3
@@ -862,9 +943,52 @@ set options(sense_vdd) {
         {CSR 6.27 rows+17.75}
         {CG 6.27 rows+26.25}
     }
-    reserved {{0 {m3 m4}} {1 m4} {2 m4 0 rows+2.3}}
+    reserved {{0 {m3 m4}} {1 m4 0 rows+2.3} {2 m4}}
     straps {VDD VSS VBN CAL}
     height rows+38.5
+}
+
+# The rail and leakage devices sit in the bottom rows, so that GNDV and rep
+# land on their lanes only there and ss and sr pass under those lanes on
+# metal3 to CS and CF. In the band, each cap's bottom-plate lane ends beside
+# a lower cap, so the narrower CG stands lowest with three lanes beside it.
+set plan(sense_gnd) {
+    {MB MB MBR MBR MLN}
+    {MS MR MGL}
+    {MLN*7}
+    {MLN*7}
+    {MLN MLA*9}
+    {MLA*7}
+    {MLP*10}
+    {MLP*6}
+    {MMK M1N M2N MIN0 MIN1 MIN2 MIN3 MCN}
+    {M2P MK M1L MQR MQS MCP}
+    {MWS0 MWR0 MIP0 MWS1 MWR1 MIP1 MWS2 MWR2 MIP2 MGS}
+    {MWS3 MWR3 MIP3}
+    {DU1L MUR[0] MUS[0] MUR[1] MUR[2] MUR[3] MUR[4] MUS[1] MUR[5] DU1R}
+    {DU2L MU3[0] MU3[1] MU3[2] MU3[3] MU3[4] MU3[5] MU3[6] MU3[7] DU2R}
+    {DU3L MU2[0] MU2[1] MU2[2] MU2[3] MU1[0] MU1[1] MUG[0] MUG[1] DU3R}
+    {DU4L MU0 MGB DU4R}
+    {MDR MDR MDR}
+    {MDS MDS MDS}
+    {MC1 MC2 MCL MM1 MM2}
+}
+set lanes(sense_gnd) {
+    VSS {0 m4 up} GNDV {1 m4 up} rep {2 m4 up}
+}
+# Metal3 at position 0 would lie within 1.34 um (capm.11) of the next
+# column's caps, so it is kept off beside the band, and CR stands that far
+# from the next column's VSS stub.
+set options(sense_gnd) {
+    caps {
+        {CG 5.27 rows+1.5}
+        {CF 4.27 rows+11.0}
+        {CS 4.27 rows+21.5}
+        {CR 9.37 rows+32.0+VDDROWS+34.75}
+    }
+    reserved {{0 m3 rows rows+32.0}}
+    straps {VDD VSS VBP RBYP CAL}
+    height rows+32.0+VDDROWS+38.5
 }
 
 # lanes that carry a net on to the cell above
@@ -887,8 +1011,11 @@ if {[catch {
         puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um"
     }
     use_pitch $column(width) 3.5
-    foreach name {sense_vdd} {
+    foreach name {sense_vdd sense_gnd} {
         puts "drawing $name"
+        if {$name eq "sense_gnd"} {
+            set options($name) [string map [list VDDROWS $gen(sense_vdd,rows)] $options($name)]
+        }
         generate $name ../lvs/$name.spice $plan($name) $lanes($name) $options($name)
         save $name
         puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um, rows [format %.2f $gen($name,rows)] um"

@@ -1,0 +1,36 @@
+# Abutment check of one cell
+
+# Places CELL (from the environment) four times in a row, mirrored, plain,
+# plain and mirrored, so that every side meets a copy of itself in both
+# mirrorings, and prints the full DRC count as "abut CELL: N".
+if {[catch {
+    set name $env(CELL)
+    load $name
+    set width [expr {[lindex [property FIXED_BBOX] 2] / 100.0}]
+
+    # place the copies
+    load abut_$name -force
+    box values 0 0 0 0
+    foreach {index flip} {-1 h 0 "" 1 "" 2 h} {
+        set x [expr {$index * $width}]
+        box values ${x}um 0 ${x}um 0
+        if {$flip eq ""} {getcell $name} else {getcell $name $flip}
+    }
+
+    # check the row
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {$count eq ""} {set count 0}
+    foreach {rule boxes} [drc listall why] {
+        puts "rule $rule ([llength $boxes])"
+        foreach b [lrange $boxes 0 2] {puts "    $b"}
+    }
+    puts "abut $name: $count"
+} problem]} {
+    puts "FAILED $problem"
+    exit 1
+}
+quit -noprompt
