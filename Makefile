@@ -21,7 +21,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean \
 	layout layout-drc layout-klayout layout-abut
 
-all: venv netlists logic
+all: venv netlists logic layout
 
 venv: $(VENV)/ready
 
@@ -142,7 +142,14 @@ $(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice layout/%.dummies
 	@mkdir -p $(@D)
 	awk -v dummies=layout/$*.dummies '/^\*\*\.ends/ {while ((getline line < dummies) > 0) print line} {print}' $< > $@
 
-$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS)
+# column_core over its leaves, without the estimated wire loads that the
+# layout replaces
+$(BUILD)/lvs/column_core.spice: spice/column_core.spice $(BUILD)/netlist/bitcell.spice $(BUILD)/netlist/flag_latch.spice $(LVS_NETLISTS)
+	@mkdir -p $(@D)
+	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(filter-out spice/%,$^) > $@
+	awk '/^\* estimated wire loads/ {skip = 1} /^\.ends/ {skip = 0} !skip' $< >> $@
+
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
 	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }

@@ -174,7 +174,8 @@ proc bitcell_tap {} {
     cut viali [expr {$W / 2}] 0.6
     rect metal1 [expr {$W / 2 - 0.115}] 0 [expr {$W / 2 + 0.115}] $H
     rect metal2 0 0.2 $W 0.5
-    rect metal2 0 0.8 $W 1.1
+    # GNDV stays off the edges, where the next column's strap would short it
+    rect metal2 0.6 0.8 [expr {$W - 0.6}] 1.1
     label_at VSS metal2 [expr {$W / 2}] 0.35
     label_at GNDV metal2 [expr {$W / 2}] 0.95
     boundary $W $H
@@ -802,6 +803,7 @@ proc generate {name netlist plan lanes {options {}}} {
             label_at $net $layer $lx [grid [expr {($low + $high) / 2}]]
         }
         set gen($name,lane,$net) $lane_of($net)
+        puts [format "  lane %-8s %2d %s %.2f %.2f" $net {*}$lane_of($net)]
     }
     set gen($name,width) $gen(pitch)
     set gen($name,height) $top
@@ -934,7 +936,7 @@ set plan(sense_vdd) {
     {MCB MCB}
 }
 set lanes(sense_vdd) {
-    VDDV {6 m4 up}
+    VDDV {6 m4 up} FIRE {3 m4 down} MASK {1 m3 down}
 }
 set options(sense_vdd) {
     caps {
@@ -974,7 +976,7 @@ set plan(sense_gnd) {
     {MC1 MC2 MCL MM1 MM2}
 }
 set lanes(sense_gnd) {
-    VSS {0 m4 up} GNDV {1 m4 up} rep {2 m4 up}
+    VSS {0 m4 up} GNDV {1 m4 up} rep {2 m4 up} MASK {4 m3 both} FIRE {8 m4 down}
 }
 # Metal3 at position 0 would lie within 1.34 um (capm.11) of the next
 # column's caps, so it is kept off beside the band, and CR stands that far
@@ -986,7 +988,7 @@ set options(sense_gnd) {
         {CS 4.27 rows+21.5}
         {CR 9.37 rows+32.0+VDDROWS+34.75}
     }
-    reserved {{0 m3 rows rows+32.0}}
+    reserved {{0 m3 rows rows+32.0} {5 {m3 m4} 0 rows}}
     straps {VDD VSS VBP RBYP CAL}
     height rows+32.0+VDDROWS+38.5
 }
@@ -994,6 +996,184 @@ set options(sense_gnd) {
 # lanes that carry a net on to the cell above
 set lanes(flag_latch) {
     VDD {0 m4 up} VSS {6 m4 up} MASK {2 m4 up} FIREN {3 m4 up} FIREP {4 m4 up}
+}
+
+
+# Top cell
+# flag_latch stands at the bottom, then a gap where metal3 jogs bring the
+# sensing cells' FIRE and MASK lanes onto the latch's, then sense_gnd, whose
+# outline holds sense_vdd and the array. FIREP and MASK leave sense_vdd at
+# its bottom edge and cross sense_gnd's cap band on metal2, left of the caps,
+# to positions 5 and 4 through sense_gnd's rows. GNDV continues on metal4 at
+# position 1 up to the array's top tap row, because sense_vdd's vg lane holds
+# metal3 at that position beside the lower tap rows.
+
+set column(gap) 4.0
+
+proc lane_x {position} {
+    global gen
+    return [lindex $gen(lanes) $position]
+}
+
+# metal3 and metal4 lane piece at x from y1 to y2
+proc lane_piece {layer x y1 y2} {
+    rect $layer [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+}
+
+# via3 with its pads on both metals
+proc via3_pad {x y} {
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    via3_at $x $y
+}
+
+# via2 with its pads on metal2 and metal3
+proc via2_pad {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.37}] [expr {$x + 0.165}] [expr {$y + 0.37}]
+    via2_at $x $y
+}
+
+# metal3 jog at y from x1 to x2
+proc jog {x1 x2 y} {
+    rect metal3 [expr {min($x1, $x2) - 0.165}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.165}] [expr {$y + 0.2}]
+}
+
+# metal2 wire of 0.3 um
+proc wire2 {x1 y1 x2 y2} {
+    rect metal2 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# label a port on a small piece of metal over a lane of a placed cell
+proc lane_label {text cell net x0 y0} {
+    global gen
+    lassign $gen($cell,lane,$net) position layer low high
+    set x [expr {$x0 + [lane_x $position]}]
+    set y [grid [expr {$y0 + ($low + $high) / 2}]]
+    rect $layer [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    label_at $text $layer $x $y
+}
+
+proc column_core {} {
+    global gen cell column
+    fresh column_core
+    set W $column(width)
+
+    # cells
+    set flag_top $gen(flag_latch,height)
+    set gnd_y [grid [expr {$flag_top + $column(gap)}]]
+    set vdd_y [grid [expr {$gnd_y + $gen(sense_gnd,rows) + 32.0}]]
+    set array_y [grid [expr {$vdd_y + $gen(sense_vdd,rows) + $column(junction)}]]
+    place flag_latch xfl 0 0
+    place sense_gnd xsg 0 $gnd_y
+    place sense_vdd xsv 0 $vdd_y
+    place column_array xarray 0 $array_y
+    set top [expr {$gnd_y + $gen(sense_gnd,height)}]
+    if {abs($top - ($array_y + $cell(arrayh))) > 0.001} {error "array top [expr {$array_y + $cell(arrayh)}] is not the column top $top"}
+
+    # FIRE and MASK jogs in the gap
+    set y0 [expr {$flag_top + 1.0}]
+    set y1 [expr {$flag_top + 2.0}]
+    set y2 [expr {$flag_top + 3.0}]
+    foreach {net level sensing} [list FIREN $y0 FIRE FIREP $y1 FIREP MASK $y2 MASK] {
+        set from [lane_x [lindex $gen(flag_latch,lane,$net) 0]]
+        if {$net eq "FIREN"} {
+            set to [lane_x [lindex $gen(sense_gnd,lane,FIRE) 0]]
+            set layer metal4
+        } elseif {$net eq "FIREP"} {
+            set to [lane_x 5]
+            set layer metal4
+        } else {
+            set to [lane_x [lindex $gen(sense_gnd,lane,MASK) 0]]
+            set layer metal3
+        }
+        lane_piece metal4 $from [expr {$flag_top - 0.2}] [expr {$level + 0.2}]
+        via3_pad $from $level
+        jog $from $to $level
+        lane_piece $layer $to [expr {$level - 0.2}] [expr {$gnd_y + 0.2}]
+        if {$layer eq "metal4"} {via3_pad $to $level}
+    }
+
+    # FIREP through sense_gnd's rows at position 5
+    set band_low [expr {$gnd_y + $gen(sense_gnd,rows) + 0.6}]
+    set band_high [expr {$vdd_y - 0.7}]
+    lane_piece metal4 [lane_x 5] $gnd_y [expr {$band_low + 0.2}]
+
+    # FIREP across the band on metal2
+    set x_vdd [lane_x [lindex $gen(sense_vdd,lane,FIRE) 0]]
+    lane_piece metal4 $x_vdd [expr {$band_high - 0.2}] [expr {$vdd_y + 0.2}]
+    via3_pad $x_vdd $band_high
+    via2_pad $x_vdd $band_high
+    wire2 $x_vdd $band_high [lane_x 5] $band_high
+    wire2 [lane_x 5] $band_low [lane_x 5] $band_high
+    via2_pad [lane_x 5] $band_low
+    via3_pad [lane_x 5] $band_low
+
+    # MASK across the band on metal2
+    set x_vdd [lane_x [lindex $gen(sense_vdd,lane,MASK) 0]]
+    set x_gnd [lane_x [lindex $gen(sense_gnd,lane,MASK) 0]]
+    lane_piece metal3 $x_vdd [expr {$band_high - 0.2}] [expr {$vdd_y + 0.2}]
+    via2_pad $x_vdd $band_high
+    wire2 $x_vdd $band_low $x_vdd $band_high
+    wire2 $x_vdd $band_low $x_gnd $band_low
+    lane_piece metal3 $x_gnd [expr {$gnd_y + $gen(sense_gnd,rows) - 0.2}] [expr {$band_low + 0.2}]
+    via2_pad $x_gnd $band_low
+
+    # GNDV from lane 1 up to the GNDV strap of the array's top tap row
+    lassign $gen(sense_gnd,lane,GNDV) position - - high
+    set x [lane_x $position]
+    set strap [expr {$array_y + $cell(arrayh) - $cell(tap) + 0.95}]
+    lane_piece metal4 $x [expr {$gnd_y + $high - 0.2}] [expr {$strap + 0.2}]
+    via3_pad $x $strap
+    jog $x [expr {$x + 0.47}] $strap
+    via2_pad [expr {$x + 0.47}] $strap
+
+    # VDDV from lane 6 to the array's VDDV metal1, between the straps of WL3 and WL4
+    lassign $gen(sense_vdd,lane,VDDV) position - - high
+    set x [lane_x $position]
+    set y [expr {$array_y + $cell(y3) + 1.5}]
+    set xv [expr {$cell(w) / 2}]
+    lane_piece metal4 $x [expr {$vdd_y + $high - 0.2}] [expr {$y + 0.2}]
+    via3_pad $x $y
+    jog $xv $x $y
+    via2_pad $xv $y
+    via1_at $xv $y
+    rect metal1 [expr {$xv - 0.16}] [expr {$y - 0.16}] [expr {$xv + 0.16}] [expr {$y + 0.16}]
+
+    # ports of the array
+    set atop [expr {$array_y + $cell(arrayh)}]
+    foreach {net x} [list BL 0.45 BLB [expr {$cell(w) - 0.45}] VDDV [expr {$cell(w) / 2}] GNDV 0.87] {
+        rect metal1 [expr {$x - 0.115}] [expr {$atop - 0.3}] [expr {$x + 0.115}] $atop
+        label_at $net metal1 $x [expr {$atop - 0.15}]
+    }
+    for {set word 0} {$word < 16} {incr word} {
+        set wy [expr {$array_y + $cell(y$word) + 0.5}]
+        rect metal2 0 [expr {$wy - 0.145}] 0.3 [expr {$wy + 0.145}]
+        label_at WL$word metal2 0.15 $wy
+    }
+
+    # storage nodes, so that benches can set and strike them
+    for {set word 0} {$word < 16} {incr word} {
+        set cy [expr {$array_y + $cell(y$word)}]
+        rect locali 1.15 [expr {$cy + 0.85}] 1.35 [expr {$cy + 0.99}]
+        label_at xcell${word}_q locali 1.25 [expr {$cy + 0.92}]
+        set x [expr {$cell(w) - 1.25}]
+        rect locali [expr {$x - 0.1}] [expr {$cy + 1.19}] [expr {$x + 0.1}] [expr {$cy + 1.33}]
+        label_at xcell${word}_qb locali $x [expr {$cy + 1.26}]
+    }
+
+    # ports of the sensing cells and the latch
+    foreach {text net} {VDD VDD VSS VSS VBN VBN WEC WEC CAL CAL TP0 T0 TP1 T1 TP2 T2 TP3 T3 FIREP FIRE} {
+        lane_label $text sense_vdd $net 0 $vdd_y
+    }
+    foreach {text net} {VDD VDD VSS VSS VBP VBP RBYP RBYP CAL CAL TN0 T0 TN1 T1 TN2 T2 TN3 T3 MASK MASK FIREN FIRE} {
+        lane_label $text sense_gnd $net 0 $gnd_y
+    }
+    foreach net {VDD VSS CLR FP FN FLAG} {
+        lane_label $net flag_latch $net 0 0
+    }
+    boundary $W $top
+    set gen(column_core,height) $top
 }
 
 set netlists ../netlist
@@ -1020,6 +1200,10 @@ if {[catch {
         save $name
         puts "  $name: [format %.2f $gen($name,width)] by [format %.2f $gen($name,height)] um, rows [format %.2f $gen($name,rows)] um"
     }
+    puts "drawing column_core"
+    column_core
+    save column_core
+    puts "  column_core: [format %.2f $column(width)] by [format %.2f $gen(column_core,height)] um"
 } problem]} {
     puts "FAILED $problem"
     exit 1
