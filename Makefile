@@ -19,7 +19,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean \
-	layout layout-drc layout-klayout layout-abut
+	layout layout-drc layout-klayout layout-abut layout-png
 
 all: venv netlists logic layout
 
@@ -149,7 +149,13 @@ $(BUILD)/lvs/column_core.spice: spice/column_core.spice $(BUILD)/netlist/bitcell
 	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(filter-out spice/%,$^) > $@
 	awk '/^\* estimated wire loads/ {skip = 1} /^\.ends/ {skip = 0} !skip' $< >> $@
 
-$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice
+# the bias as a subcircuit that the column's own deck includes, since the
+# column's configuration lists only the drawn cell
+$(BUILD)/bench/bias.spice: $(BUILD)/netlist/bias.spice
+	@mkdir -p $(@D)
+	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice $(BUILD)/bench/bias.spice
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
 	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }
@@ -179,6 +185,11 @@ layout-klayout: layout
 	@count=$$(grep -c '<item>' $(LAYOUT)/$(LAYOUT_CELL).lyrdb); echo "klayout $(LAYOUT_CELL): $$count items"; \
 		grep -o "<category>'[^<]*" $(LAYOUT)/$(LAYOUT_CELL).lyrdb | sort | uniq -c | sed "s/<category>//"; \
 		test $$count -eq 0
+
+# picture of the column for the documents, from the GDS that layout-klayout writes
+layout-png:
+	$(MAKE) layout-klayout LAYOUT_CELL=column_core
+	klayout -zz -r doc/plots/column_core.py -rd gds=$(abspath $(LAYOUT))/column_core.gds -rd png=$(abspath doc)/column_core.png
 
 clean:
 	rm -rf $(BUILD)
