@@ -18,9 +18,10 @@ VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean
+.PHONY: all venv netlists logic logic-test test pytest signoff macro threshold-sweep plots crossings clean \
+	layout layout-drc layout-klayout layout-abut layout-png
 
-all: venv netlists logic
+all: venv netlists logic layout
 
 venv: $(VENV)/ready
 
@@ -122,6 +123,73 @@ plots: threshold-sweep
 # each block's shortest bench at the crossings of the range, outside CI
 crossings: all
 	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS)
+
+# Column layout, drawn by a Magic script into the build. The script catches its
+# own Tcl errors and prints FAILED, because Magic exits 0 after one.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+LAYOUT_CELL ?= column_array
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+
+layout: $(LAYOUT)/drawn
+
+# Schematics for LVS: a sensing cell's netlist with the dummies at the ends
+# of its unit rows, which netgen keeps
+DUMMY_CELLS := sense_vdd sense_gnd
+LVS_NETLISTS := $(DUMMY_CELLS:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice layout/%.dummies
+	@mkdir -p $(@D)
+	awk -v dummies=layout/$*.dummies '/^\*\*\.ends/ {while ((getline line < dummies) > 0) print line} {print}' $< > $@
+
+# column_core over its leaves, without the estimated wire loads that the
+# layout replaces
+$(BUILD)/lvs/column_core.spice: spice/column_core.spice $(BUILD)/netlist/bitcell.spice $(BUILD)/netlist/flag_latch.spice $(LVS_NETLISTS)
+	@mkdir -p $(@D)
+	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(filter-out spice/%,$^) > $@
+	awk '/^\* estimated wire loads/ {skip = 1} /^\.ends/ {skip = 0} !skip' $< >> $@
+
+# the bias as a subcircuit that the column's own deck includes, since the
+# column's configuration lists only the drawn cell
+$(BUILD)/bench/bias.spice: $(BUILD)/netlist/bias.spice
+	@mkdir -p $(@D)
+	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice $(BUILD)/bench/bias.spice
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
+	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }
+	@grep '^drawing' $(LAYOUT)/draw.log
+	touch $@
+
+# Magic's full rules; fails unless the count is zero
+layout-drc: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/drc.tcl </dev/null > drc-$(LAYOUT_CELL).log 2>&1
+	@grep -A3 '^rule \|^FAILED' $(LAYOUT)/drc-$(LAYOUT_CELL).log || true
+	@grep '^drc ' $(LAYOUT)/drc-$(LAYOUT_CELL).log
+	@grep -q '^drc $(LAYOUT_CELL): 0$$' $(LAYOUT)/drc-$(LAYOUT_CELL).log
+
+# Magic's full rules on a row of four copies, mirrored at both ends
+layout-abut: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/abut.tcl </dev/null > abut-$(LAYOUT_CELL).log 2>&1
+	@grep -A3 '^rule \|^FAILED' $(LAYOUT)/abut-$(LAYOUT_CELL).log || true
+	@grep '^abut ' $(LAYOUT)/abut-$(LAYOUT_CELL).log
+	@grep -q '^abut $(LAYOUT_CELL): 0$$' $(LAYOUT)/abut-$(LAYOUT_CELL).log
+
+# the kit's KLayout deck on one thread; it prints no total, so the items are counted
+layout-klayout: layout
+	cd $(LAYOUT) && CELL=$(LAYOUT_CELL) $(MAGIC) ../../layout/gds.tcl </dev/null > gds-$(LAYOUT_CELL).log 2>&1
+	klayout -b -r $(KLAYOUT_DRC) -rd input=$(abspath $(LAYOUT))/$(LAYOUT_CELL).gds -rd top_cell=$(LAYOUT_CELL) \
+		-rd report=$(abspath $(LAYOUT))/$(LAYOUT_CELL).lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
+		> $(LAYOUT)/klayout-$(LAYOUT_CELL).log 2>&1
+	@count=$$(grep -c '<item>' $(LAYOUT)/$(LAYOUT_CELL).lyrdb); echo "klayout $(LAYOUT_CELL): $$count items"; \
+		grep -o "<category>'[^<]*" $(LAYOUT)/$(LAYOUT_CELL).lyrdb | sort | uniq -c | sed "s/<category>//"; \
+		test $$count -eq 0
+
+# picture of the column for the documents, from the GDS that layout-klayout writes
+layout-png:
+	$(MAKE) layout-klayout LAYOUT_CELL=column_core
+	klayout -zz -r doc/plots/column_core.py -rd gds=$(abspath $(LAYOUT))/column_core.gds -rd png=$(abspath doc)/column_core.png
 
 clean:
 	rm -rf $(BUILD)
