@@ -126,7 +126,8 @@ crossings: all
 
 # Column layout, drawn by a Magic script into the build. The script catches its
 # own Tcl errors and prints FAILED, because Magic exits 0 after one.
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic crashes with no HOME, so it gets the build's own, as xschem does.
+MAGIC := HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 LAYOUT_CELL ?= column_array
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
@@ -155,7 +156,7 @@ $(BUILD)/bench/bias.spice: $(BUILD)/netlist/bias.spice
 	@mkdir -p $(@D)
 	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
 
-$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice $(BUILD)/bench/bias.spice
+$(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice $(BUILD)/bench/bias.spice | $(BUILD)/home/.xschem
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/column_core.tcl </dev/null > draw.log 2>&1
 	@! grep -q '^FAILED' $(LAYOUT)/draw.log || { grep '^FAILED' $(LAYOUT)/draw.log; exit 1; }

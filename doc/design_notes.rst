@@ -232,6 +232,23 @@ FIRE outlasts the upset by about 30 ns
 BUSY was read on the edge it falls on
    Four mismatch samples of the ripple bench at tt reported BUSY still high at the end of calibration. Those runs read BUSY exactly at the 51st falling edge from the reset release, the edge on which a calibration ending in CAL_FAIL drops it. Both benches now read BUSY 10 ns later, and the CI run gave 51 cycles at ss, ff and fs and 7 to 8 false flags in each mismatch sample.
 
+Layout
+------
+
+The column is drawn by ``layout/column_core.tcl``, a Magic script that ``make layout`` runs into build/layout. The bitcell is painted by hand to ordinary logic rules, 4.67 um wide and 2.0 um tall a word, with the NMOS at the column's edges and the two PMOS in the middle on the column's own n-well, which is VDDV. The other cells are generated from their netlists: devices stand in rows across the column with their gates across it, metal2 channels below each row take the row's terminals, and nets that leave a channel rise to lanes along the column. A device's place is one line of a short plan per cell, so that a changed netlist costs only plan lines. The unit rows of the sensing cells end in a dummy at each side. netgen keeps dummies, so the Makefile adds the devices listed in ``layout/sense_vdd.dummies`` and ``layout/sense_gnd.dummies`` to the schematic that LVS reads.
+
+The column is three bitcell pitches wide
+   A sensing cell could not be routed in one bitcell pitch. Its transistor rows alone reach about 190 um at 4.67 um, and a MIM capacitor keeps unrelated metal3 1.34 um away (capm.11), which leaves only metal2 along the column beside a capacitor, so the lanes ran out. The column is now 14.01 um wide. The array keeps the left pitch, the capacitors of both sensing cells stand beside it, and the sensing cells' rows and the flag latch stand below word 0, so that word 15 is the far end of VDDV and GNDV from the sensing cells and the bitlines leave at word 15's end without crossing them. column_core is 14.01 by 306.66 um. It gives 0 in Magic's full DRC and 0 items in the KLayout deck, also with copies abutted in both mirrorings, and it matches in LVS with VDD, VSS and CAL joined at the level above (``signoff run signoff/column_core.toml``).
+
+A cell named like a kit cell opened the kit's cell
+   Magic's search path holds the kit's SRAM macros, which include cells named ``bitcell_array`` and ``sense_amp``. ``load bitcell_array -force`` opened the kit's cell, and DRC counted about 1.09 million errors. The array is named ``column_array``, and the script refuses a name that loads with children.
+
+The array's GNDV strap shorted neighbouring columns
+   The tap row's GNDV strap first ran across the whole bitcell width, so abutted arrays would have joined the virtual grounds of neighbouring columns. It now stops 0.6 um from each edge.
+
+The extracted column misses the strike that the schematic flags
+   The short deck of signoff/column_core.toml (an idle 1.1 Qc n-drain strike on word 15 at tt, VDD trim at code 15) flags after 0.83 ns on the schematic and misses on the extracted column, whose critical charge is 16.57 fC against 12.97 fC and whose VDDV drops 130 mV against 202 mV. The generated sensing cells spread each detector node over about 60 um of rows, so it extracts at 19.3 fF (VDD sensor) and 23.9 fF (GND sensor) against the 1.6 to 1.9 fF it is sized for, and the VDD sensor's node moved 68 mV in 3.5 ns. The extraction also gives 40.6 fF of wiring on VDDV and 91.5 fF on GNDV against the 5 fF each that column_core's SPICE estimates, and 101.1 fF on the GND sensor's replica rail. The sensing cells must be placed again with the devices of each detector node in adjacent rows, and the replica capacitors sized again against the extracted rails, before the models configuration can take the layout.
+
 Rows still missed
 -----------------
 
@@ -239,6 +256,8 @@ The CI run of commit 4693c52 (``bash .ci/run`` on a clean clone) left these rows
 
 Detection at ss, sf and fs
    Three VDD sensing cells have been built: the first release's ratioed cell (thresholds 88 to 97 mV at ss and sf, tripping at rest at ff and fs), the first rebuilt cell of 80 devices (114 to 136 mV within 2 ns at code 15), and the present cell (84.9 to 105 mV at code 15 before the source clamps, 108 to 128 mV with them). Against the smallest 1.1 Qc n-drain drops of 90 mV (ss), 100 mV (sf) and 103 mV (fs), every clean code of the present cell is too high at those corners, and the upset bench misses those strikes. The charge budget of design-review finding 10 shows why: the branch delivers 0.66 to 1.6 times the charge it must, against 2. A larger branch current or a smaller detector node, with a clamp that costs no threshold at rest, is the next step.
+
+   A fourth cell was tried on the column benches and is not in this release. It doubles the sense tail to 12 units with a W 2 detector, copies the reference into the detector node through a 1:2 mirror (so the unit balance and the trim steps stay as they are), and shortens the first stage's pfet to L 0.2. Its 2 ns threshold at code 15 is 80.2 mV at tt and 82.8 mV at ss (``detector_vdd`` sweep), and the upset bench at tt meets detect_ns (1.3 ns) and detect_read_ns (1.82 ns). At ss it flags the idle 1.1 Qc n-drain strike after 2.31 ns but misses p-drain strikes 0.5 to 2 ns after a write's release and an n-drain strike during a read after a write; at fs it misses a 1 pC n-drain strike during a read after a write. Its detector node grew from 1.7 to 2.0 fF, so the charge ratio is still 0.97 to 1.14, and a tripped code recovers no faster: the stepped search (``searchcol`` sweep) first reads it clean at code 12 at tt, against 9 for the present cell, which would leave three codes of room for mismatch. It was therefore not merged.
 
 Calibration at ss and under mismatch
    At ss the macro's calibration ends in CAL_FAIL after 51 cycles, and so do four mismatch samples of the ripple bench at tt, each leaving 1 to 2 false flags. At tt a tripped code needs 104 to 193 ns in a column to recover, against a 60 ns search step; the recovery was not measured at ss, where -40 C slows the detectors further. Faster recovery of the detector node, or a search whose steps wait for it within the 64 cycles of the specification, is needed.
