@@ -235,7 +235,7 @@ BUSY was read on the edge it falls on
 Layout
 ------
 
-The column is drawn by ``layout/column_core.tcl``, a Magic script that ``make layout`` runs into build/layout. The bitcell is painted by hand to ordinary logic rules, 4.67 um wide and 2.0 um tall a word, with the NMOS at the column's edges and the two PMOS in the middle on the column's own n-well, which is VDDV. The other cells are generated from their netlists: devices stand in rows across the column with their gates across it, metal2 channels below each row take the row's terminals, and nets that leave a channel rise to lanes along the column. A device's place is one line of a short plan per cell, so that a changed netlist costs only plan lines. The unit rows of the sensing cells end in a dummy at each side. netgen keeps dummies, so the Makefile adds the devices listed in ``layout/sense_vdd.dummies`` and ``layout/sense_gnd.dummies`` to the schematic that LVS reads.
+The column is drawn by ``layout/column_core.tcl``, a Magic script that ``make layout`` runs into build/layout. The bitcell is painted by hand to ordinary logic rules, 4.67 um wide and 2.0 um tall a word, with the NMOS at the column's edges and the two PMOS in the middle on the column's own n-well, which is VDDV. The other cells are generated from their netlists: devices stand in rows across the column with their gates across it, metal2 channels below each row take the row's terminals, and nets that leave a channel rise to lanes along the column. A device's place is one line of a short plan per cell, so that a changed netlist costs only plan lines. The unit rows of the sensing cells end in a dummy at each side. netgen keeps dummies, so the Makefile adds the devices listed in ``layout/sense_vdd.dummies`` and ``layout/sense_gnd.dummies`` to the schematic that LVS reads. The xschem schematics do not draw the dummies yet, so the simulated netlists lack them; every terminal of a dummy sits on one supply, so it adds only junction capacitance to that supply.
 
 The column is three bitcell pitches wide
    A sensing cell could not be routed in one bitcell pitch. Its transistor rows alone reach about 190 um at 4.67 um, and a MIM capacitor keeps unrelated metal3 1.34 um away (capm.11), which leaves only metal2 along the column beside a capacitor, so the lanes ran out. The column is now 14.01 um wide. The array keeps the left pitch, the capacitors of both sensing cells stand beside it, and the sensing cells' rows and the flag latch stand below word 0, so that word 15 is the far end of VDDV and GNDV from the sensing cells and the bitlines leave at word 15's end without crossing them. column_core is 14.01 by 306.66 um. It gives 0 in Magic's full DRC and 0 items in the KLayout deck, also with copies abutted in both mirrorings, and it matches in LVS with VDD, VSS and CAL joined at the level above (``signoff run signoff/column_core.toml``).
