@@ -98,6 +98,8 @@ The tests (Python measurement tests, the logic test and `signoff run` on every c
 
 Three longer jobs run outside CI. `make threshold-sweep` measures the threshold of every trim code of both sensing cells at the five corners through `signoff sim`, and `make plots` draws them into doc/threshold.png. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges and writes doc/crossings.rst. `python3 benches/run_minutes.py` prints each bench's minutes from the last sign-off run folder.
 
+`make layout` draws column_core into build/layout, and `make layout-drc`, `make layout-klayout` and `make layout-abut` give Magic's full DRC count, the KLayout deck's item count and the DRC count of abutted, mirrored copies for the cell named by `LAYOUT_CELL`. `make layout-png` renders doc/column_core.png.
+
 ## Tools
 
 | Tool | Used for |
@@ -106,6 +108,7 @@ Three longer jobs run outside CI. `make threshold-sweep` measures the threshold 
 | ngspice 45 with d_cosim | every bench |
 | Verilator | the calibration logic and the bench sequences, in d_cosim and in the logic test |
 | Python 3 with numpy and pytest | measurements and their tests (installed into build/venv) |
+| Magic, netgen and KLayout | the column's layout, its DRC, LVS and extraction |
 | signoff | the project's sign-off, which this project needs to judge its rows |
 | SKY130 PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 
@@ -116,6 +119,7 @@ Three longer jobs run outside CI. `make threshold-sweep` measures the threshold 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells |
+| layout/ | the Magic script that draws column_core, and the dummy devices that LVS adds to the sensing cells |
 | spice/ | hand-written levels above the leaves, with estimated wire loads |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks run by signoff, their SystemVerilog sequences in benches/drivers/, and benches/sweeps/ for longer runs outside CI |
