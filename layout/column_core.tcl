@@ -686,6 +686,7 @@ proc generate {name netlist plan lanes {options {}}} {
         set high [expr {[llength $ys] ? [lindex $ys end] + $gen(lane) : 0}]
         if {$reach in {down both}} {set low 0}
         if {$reach in {up both}} {set high [expr {max($high, $rows_top)}]}
+        set high [expr {max($high, $low + 0.75)}]
         set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
         if {![lane_free $position $layer $low $high $pads($net)]} {error "fixed lane of $net in $name clashes"}
         lappend placed($position) [list $layer $low $high $pads($net)]
@@ -917,16 +918,16 @@ set column(junction) 2.3
 set column(array) 36.2
 
 set plan(sense_vdd) {
-    {MWR0 MWR1 MWR2 MWR3 MWG MIWN MMK MI1N MI2N}
-    {MIWP MB MCL MF1 MI1P MI2P MPB}
-    {MF2 MN1 MN2 MCN}
+    {MKS MKR MN3 MF2 MMK MI1N MI2N MDR/flip MDS/flip}
+    {MP2B/flip MCL MF1/flip MP1B/flip MI1P/flip MI2P/flip MS MR}
+    {MP1A/flip MP2A/flip MP2A/flip MP1A/flip}
+    {MIWP MB MPB}
+    {MCM MLK MQR MQS}
+    {MN1 MN2 MCN}
+    {MWR0 MWR1 MWR2 MWR3 MWG MIWN}
     {DU1L US[0] UR[0] US[1] UR[1] UR[2] US[2] UR[3] US[3] DU1R}
     {DU2L US[4] UR[4] US[5] UT2 UT3[0] UT3[1] UT1[0] UT1[1] DU2R}
     {DU3L UT0[0] UT0[1] UT0[2] UT0[3] UG[0] UG[1] DU3R}
-    {MCM MLK MQR MQS}
-    {MKR MKS MN3 MDR MDS}
-    {MS MR MP1B MP2B}
-    {MP1A MP2A MP2A MP1A}
     {MCA MCA/flip MCA}
     {MCA/flip MCA MCA/flip}
     {MCA MCA}
@@ -963,8 +964,8 @@ set plan(sense_gnd) {
     {MLA*7}
     {MLP*10}
     {MLP*6}
-    {MMK M1N M2N MIN0 MIN1 MIN2 MIN3 MCN}
-    {M2P MK M1L MQR MQS MCP}
+    {MIN0 MIN1 MIN2 MIN3 MCN}
+    {MQR MQS MCP}
     {MWS0 MWR0 MIP0 MWS1 MWR1 MIP1 MWS2 MWR2 MIP2 MGS}
     {MWS3 MWR3 MIP3}
     {DU1L MUR[0] MUS[0] MUR[1] MUR[2] MUR[3] MUR[4] MUS[1] MUR[5] DU1R}
@@ -973,7 +974,8 @@ set plan(sense_gnd) {
     {DU4L MU0 MGB DU4R}
     {MDR MDR MDR}
     {MDS MDS MDS}
-    {MC1 MC2 MCL MM1 MM2}
+    {MK M1L M2P}
+    {MC2/flip MCL MMK/flip M1N/flip M2N/flip MC1/flip MM1 MM2}
 }
 set lanes(sense_gnd) {
     VSS {0 m4 up} GNDV {1 m4 up} rep {2 m4 up} MASK {4 m3 both} FIRE {8 m4 down}
