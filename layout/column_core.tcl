@@ -361,13 +361,23 @@ proc draw_tap {kind net x0 yb} {
 }
 
 # join a terminal at x ty to its track at y with a metal1 stub and via1
+# Two stubs of one net that land closer than a via pitch share the first one's
+# via, since the track's metal1 join carries the second.
 proc stub {x ty y} {
+    global vias
     if {$y < $ty} {
         rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$ty + 0.145}]
     } else {
         rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.16}]
     }
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    set key [format %.3f $y]
+    if {[info exists vias($key)]} {
+        foreach other $vias($key) {
+            if {abs($other - $x) < 0.32} return
+        }
+    }
+    lappend vias($key) $x
     via1_at $x $y
 }
 
@@ -440,11 +450,14 @@ proc generate {name netlist plan lanes {options {}}} {
     set reserved [expr {[dict exists $options reserved] ? [dict get $options reserved] : {}}]
     set straps [expr {[dict exists $options straps] ? [dict get $options straps] : {}}]
     set least [expr {[dict exists $options height] ? [dict get $options height] : 0}]
+    set inner [expr {[dict exists $options inner] ? [dict get $options inner] : {}}]
     fresh $name
     set channels {}
     array unset track
     array unset placed
     array unset hop
+    global vias
+    array unset vias
     set ports {}
     set handle [open $netlist]
     foreach line [split [read $handle] \n] {
@@ -555,6 +568,24 @@ proc generate {name netlist plan lanes {options {}}} {
         foreach net $up_nets {if {$net ni $shared} {lappend nets $net}}
         set nets [concat $nets $ordered]
         foreach net $down_nets {if {$net ni $shared} {lappend nets $net}}
+
+        # a sensitive net takes the track next to the row that holds most of its stubs
+        foreach net $inner {
+            if {$net ni $shared} continue
+            set from_below [llength [lsearch -all -index 2 $ups $net]]
+            set from_above [llength [lsearch -all -index 2 $downs $net]]
+            set nets [lsearch -all -inline -not -exact $nets $net]
+            set nets [expr {$from_above > $from_below ? [concat $nets [list $net]] : [concat [list $net] $nets]}]
+        }
+        foreach up $ups {
+            foreach down $downs {
+                lassign $up ux - unet
+                lassign $down dx - dnet
+                if {$unet ne $dnet && abs($ux - $dx) < 0.4 && [lsearch -exact $nets $unet] > [lsearch -exact $nets $dnet]} {
+                    error "channel $k of $name crosses the stubs of $unet and $dnet"
+                }
+            }
+        }
         lappend channels [list $nets $ups $downs]
     }
 
@@ -918,10 +949,10 @@ set column(junction) 2.3
 set column(array) 36.2
 
 set plan(sense_vdd) {
-    {MKS MKR MN3 MF2 MMK MI1N MI2N MDR/flip MDS/flip}
-    {MP2B/flip MCL MF1/flip MP1B/flip MI1P/flip MI2P/flip MS MR}
+    {MKS MKR MN3 MF2 MMK MI1N MI2N MDR MDS}
+    {MP2B/flip MCL MF1/flip MP1B/flip MI1P/flip MI2P/flip}
     {MP1A/flip MP2A/flip MP2A/flip MP1A/flip}
-    {MIWP MB MPB}
+    {MIWP MB MPB MS MR}
     {MCM MLK MQR MQS}
     {MN1 MN2 MCN}
     {MWR0 MWR1 MWR2 MWR3 MWG MIWN}
@@ -948,6 +979,7 @@ set options(sense_vdd) {
     }
     reserved {{0 {m3 m4}} {1 m4 0 rows+2.3} {2 m4}}
     straps {VDD VSS VBN CAL}
+    inner {det}
     height rows+38.5
 }
 
@@ -992,6 +1024,7 @@ set options(sense_gnd) {
     }
     reserved {{0 m3 rows rows+32.0} {5 {m3 m4} 0 rows}}
     straps {VDD VSS VBP RBYP CAL}
+    inner {det}
     height rows+32.0+VDDROWS+38.5
 }
 
