@@ -361,13 +361,23 @@ proc draw_tap {kind net x0 yb} {
 }
 
 # join a terminal at x ty to its track at y with a metal1 stub and via1
+# Two stubs of one net that land closer than a via pitch share the first one's
+# via, since the track's metal1 join carries the second.
 proc stub {x ty y} {
+    global vias
     if {$y < $ty} {
         rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$ty + 0.145}]
     } else {
         rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.16}]
     }
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    set key [format %.3f $y]
+    if {[info exists vias($key)]} {
+        foreach other $vias($key) {
+            if {abs($other - $x) < 0.32} return
+        }
+    }
+    lappend vias($key) $x
     via1_at $x $y
 }
 
@@ -440,11 +450,14 @@ proc generate {name netlist plan lanes {options {}}} {
     set reserved [expr {[dict exists $options reserved] ? [dict get $options reserved] : {}}]
     set straps [expr {[dict exists $options straps] ? [dict get $options straps] : {}}]
     set least [expr {[dict exists $options height] ? [dict get $options height] : 0}]
+    set inner [expr {[dict exists $options inner] ? [dict get $options inner] : {}}]
     fresh $name
     set channels {}
     array unset track
     array unset placed
     array unset hop
+    global vias
+    array unset vias
     set ports {}
     set handle [open $netlist]
     foreach line [split [read $handle] \n] {
@@ -555,6 +568,24 @@ proc generate {name netlist plan lanes {options {}}} {
         foreach net $up_nets {if {$net ni $shared} {lappend nets $net}}
         set nets [concat $nets $ordered]
         foreach net $down_nets {if {$net ni $shared} {lappend nets $net}}
+
+        # a sensitive net takes the track next to the row that holds most of its stubs
+        foreach net $inner {
+            if {$net ni $shared} continue
+            set from_below [llength [lsearch -all -index 2 $ups $net]]
+            set from_above [llength [lsearch -all -index 2 $downs $net]]
+            set nets [lsearch -all -inline -not -exact $nets $net]
+            set nets [expr {$from_above > $from_below ? [concat $nets [list $net]] : [concat [list $net] $nets]}]
+        }
+        foreach up $ups {
+            foreach down $downs {
+                lassign $up ux - unet
+                lassign $down dx - dnet
+                if {$unet ne $dnet && abs($ux - $dx) < 0.4 && [lsearch -exact $nets $unet] > [lsearch -exact $nets $dnet]} {
+                    error "channel $k of $name crosses the stubs of $unet and $dnet"
+                }
+            }
+        }
         lappend channels [list $nets $ups $downs]
     }
 
@@ -686,6 +717,7 @@ proc generate {name netlist plan lanes {options {}}} {
         set high [expr {[llength $ys] ? [lindex $ys end] + $gen(lane) : 0}]
         if {$reach in {down both}} {set low 0}
         if {$reach in {up both}} {set high [expr {max($high, $rows_top)}]}
+        set high [expr {max($high, $low + 0.75)}]
         set layer [expr {$layer eq "m3" ? "metal3" : "metal4"}]
         if {![lane_free $position $layer $low $high $pads($net)]} {error "fixed lane of $net in $name clashes"}
         lappend placed($position) [list $layer $low $high $pads($net)]
@@ -917,16 +949,16 @@ set column(junction) 2.3
 set column(array) 36.2
 
 set plan(sense_vdd) {
-    {MWR0 MWR1 MWR2 MWR3 MWG MIWN MMK MI1N MI2N}
-    {MIWP MB MCL MF1 MI1P MI2P MPB}
-    {MF2 MN1 MN2 MCN}
+    {MKS MKR MN3 MF2 MMK MI1N MI2N MDR MDS}
+    {MP2B/flip MCL MF1/flip MP1B/flip MI1P/flip MI2P/flip}
+    {MP1A/flip MP2A/flip MP2A/flip MP1A/flip}
+    {MIWP MB MPB MS MR}
+    {MCM MLK MQR MQS}
+    {MN1 MN2 MCN}
+    {MWR0 MWR1 MWR2 MWR3 MWG MIWN}
     {DU1L US[0] UR[0] US[1] UR[1] UR[2] US[2] UR[3] US[3] DU1R}
     {DU2L US[4] UR[4] US[5] UT2 UT3[0] UT3[1] UT1[0] UT1[1] DU2R}
     {DU3L UT0[0] UT0[1] UT0[2] UT0[3] UG[0] UG[1] DU3R}
-    {MCM MLK MQR MQS}
-    {MKR MKS MN3 MDR MDS}
-    {MS MR MP1B MP2B}
-    {MP1A MP2A MP2A MP1A}
     {MCA MCA/flip MCA}
     {MCA/flip MCA MCA/flip}
     {MCA MCA}
@@ -947,6 +979,7 @@ set options(sense_vdd) {
     }
     reserved {{0 {m3 m4}} {1 m4 0 rows+2.3} {2 m4}}
     straps {VDD VSS VBN CAL}
+    inner {det}
     height rows+38.5
 }
 
@@ -963,8 +996,8 @@ set plan(sense_gnd) {
     {MLA*7}
     {MLP*10}
     {MLP*6}
-    {MMK M1N M2N MIN0 MIN1 MIN2 MIN3 MCN}
-    {M2P MK M1L MQR MQS MCP}
+    {MIN0 MIN1 MIN2 MIN3 MCN}
+    {MQR MQS MCP}
     {MWS0 MWR0 MIP0 MWS1 MWR1 MIP1 MWS2 MWR2 MIP2 MGS}
     {MWS3 MWR3 MIP3}
     {DU1L MUR[0] MUS[0] MUR[1] MUR[2] MUR[3] MUR[4] MUS[1] MUR[5] DU1R}
@@ -973,7 +1006,8 @@ set plan(sense_gnd) {
     {DU4L MU0 MGB DU4R}
     {MDR MDR MDR}
     {MDS MDS MDS}
-    {MC1 MC2 MCL MM1 MM2}
+    {MK M1L M2P}
+    {MC2/flip MCL MMK/flip M1N/flip M2N/flip MC1/flip MM1 MM2}
 }
 set lanes(sense_gnd) {
     VSS {0 m4 up} GNDV {1 m4 up} rep {2 m4 up} MASK {4 m3 both} FIRE {8 m4 down}
@@ -990,6 +1024,7 @@ set options(sense_gnd) {
     }
     reserved {{0 m3 rows rows+32.0} {5 {m3 m4} 0 rows}}
     straps {VDD VSS VBP RBYP CAL}
+    inner {det}
     height rows+32.0+VDDROWS+38.5
 }
 
