@@ -247,7 +247,7 @@ The array's GNDV strap shorted neighbouring columns
    The tap row's GNDV strap first ran across the whole bitcell width, so abutted arrays would have joined the virtual grounds of neighbouring columns. It now stops 0.6 um from each edge.
 
 The extracted column misses the strike that the schematic flags
-   The short deck of signoff/column_core.toml (an idle 1.1 Qc n-drain strike on word 15 at tt, VDD trim at code 15) flags after 0.83 ns on the schematic and misses on the extracted column, whose critical charge is 16.57 fC against 12.97 fC and whose VDDV drops 130 mV against 202 mV. The generated sensing cells spread each detector node over about 60 um of rows, so it extracts at 19.3 fF (VDD sensor) and 23.9 fF (GND sensor) against the 1.6 to 1.9 fF it is sized for, and the VDD sensor's node moved 68 mV in 3.5 ns. The extraction also gives 40.6 fF of wiring on VDDV and 91.5 fF on GNDV against the 5 fF each that column_core's SPICE estimates, and 101.1 fF on the GND sensor's replica rail. The sensing cells must be placed again with the devices of each detector node in adjacent rows, and the replica capacitors sized again against the extracted rails, before the models configuration can take the layout.
+   The short deck of signoff/column_core.toml (an idle 1.1 Qc n-drain strike on word 15 at tt, VDD trim at code 15) flags after 0.83 ns on the schematic and misses on the extracted column, whose critical charge is 16.57 fC against 12.97 fC and whose VDDV drops 130 mV against 202 mV. The generated sensing cells spread each detector node over about 60 um of rows, so it extracts at 19.3 fF (VDD sensor) and 23.9 fF (GND sensor) against the 1.6 to 1.9 fF it is sized for, and the VDD sensor's node moved 68 mV in 3.5 ns. The extraction also gives 40.6 fF of wiring on VDDV and 91.5 fF on GNDV against the 5 fF each that column_core's SPICE estimates, and 101.1 fF on the GND sensor's replica rail. Every device on each detector node now stands in two adjacent rows, with the first stage and its inverters, and the nodes extract at 2.16 fF (VDD sensor) and 2.26 fF (GND sensor), most of the rest from gate stubs of neighbouring devices that cross the node's track. The strike is still missed. The extracted VDDV carries 39.6 fF of wiring, mostly the metal4 lane that brings it about 130 um from the VDD sensor's rows to the array, with 4.6 fF to the replica rail vrep and 6.8 fF to the sense source ss, and the bitcells' couplings to word lines and storage nodes (about 10.5 fF). The n-well is the same in both views (60.45 um2 drawn against the estimate's 67 um2). The coupling to vrep moves the replica with the sensed rail and so eats into the difference that the sensor sees. The sensing cells' rails and high-impedance nodes (ss, sr, vg, gb) must be placed again, and the replica capacitors sized against the extracted rails, before the models configuration can take the layout.
 
 Rows still missed
 -----------------
