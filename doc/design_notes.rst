@@ -265,5 +265,7 @@ Calibration at ss and under mismatch
 The GND sensor alone
    At code 10 the GND sensor's thresholds (142 to 318 mV) lie above the 1.1 Qc p-drain rises (115 to 178 mV) at every corner once its source clamp is in, so it does not flag those strikes by itself; at fs it trips at rest at no code. The VDD sensor flags the idle 1.1 Qc p-drain strikes at every corner but sf.
 
+   A rebuilt GND sensor was tried on the column benches and is not in this release. Its threshold was set by its sense current, not by its node: every code took one unit out of a sense tail of about six, so each code added 10 to 12 mV. The rebuilt cell has a standard-Vt pair of W 2 and L 0.35 (a W 10 lvt pair had sat at its off-current floor at fs), a detector clamp on its own gate from a diode above the gate bias, so that the node rests higher, an lvt gate-bias diode, which keeps the tails out of triode at ss, and a trim whose lowest bit moves half a unit. At code 11 the GND sensor alone flags the 1.1 Qc p-drain strike after 1.19 ns at tt, 1.05 ns at ff, 1.77 ns at ss, 1.43 ns at sf and 2.27 ns at fs (``signoff sim signoff/una_bated.toml upset --corner C --samples 0 --at coden=11``). But the stepped search (``searchcol`` sweep) first reads it clean at code 11 at tt and 13 at fs, against code 5 or lower from a fresh operating point, so a tripped code is still flagged at the clear 20 ns after the step, and its first stage trips only 66 mV (tt) to 163 mV (fs) above the node's rest level. Its recovery must fit within the search's step before it can be merged.
+
 FIRE's release after an upset
    FIRE falls 11.6 to 14.7 ns after the rail recovers, against 10 ns. At sf the macro's clear, 40 ns after its upset, leaves column 15 flagged.
