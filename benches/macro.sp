@@ -49,11 +49,6 @@ rfall strike strike_fall 1k
 cfall strike_fall 0 100f
 bstrike x1.xcol15.xcc.xcell15.q 0 i = 50e-15 / 90e-12 * (v(strike_rise) - v(strike_fall))
 
-* A relative tolerance of 2e-3 halves the run time of the whole core. With the
-* flag latch's longer reset pulse the macro at ss gave the same errors,
-* calibration cycles and flags as the default tolerance, with detection and
-* standby within 2%, in 603 s of analysis against 1164 s.
-.options reltol=2e-3
 .tran 1n 1900n
 
 .control

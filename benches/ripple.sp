@@ -49,11 +49,6 @@ bsupply vraw 0 v = {vdd} + (0.05 + 0.05 * v(large)) * (v(w10) * sin(2 * pi * 10e
 rsource vraw vddc 1
 vbench vddb vddc 0
 
-* A relative tolerance of 2e-3 halves the run time of the whole core. With the
-* flag latch's longer reset pulse the macro at ss gave the same errors,
-* calibration cycles and flags as the default tolerance, with detection and
-* standby within 2%, in 603 s of analysis against 1164 s.
-.options reltol=2e-3
 .tran 1n 1950n
 
 .control

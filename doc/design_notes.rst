@@ -128,8 +128,8 @@ The macro and ripple sequences come from the logic
 The start-up pulls are switches
    The storage nodes start from 2 kohm pulls to their rails opened by a voltage-controlled switch 5 ps after the start (``benches/core_start.py``). Each Newton iteration of the whole core took about a tenth less time than with the earlier fading behavioural sources.
 
-A coarser relative tolerance changed a macro figure
-   With ``reltol=2e-3`` the macro run at tt took 780 s of analysis against 1073 s, and the ripple run 674 s against 984 s, with the same ripple figures. But the macro at tt then gave errors = 1 (column 15 still flagged after the clear), against errors = 0 with the default tolerance on the same netlists. The cause was the flag latch's reset pulse, which was too short to clear the latch reliably (see Flag latch). With the longer pulse, the macro at ss gave errors = 0, 36 calibration cycles and no false flag with either tolerance, detection after 1.197 ns against 1.209 ns and standby 21.8 uA against 22.1 uA, in 1164 s of analysis against 603 s (``signoff sim signoff/una_bated.toml macro --corner ss`` on commit 9bca2a0 and on the same netlists with ``.options reltol=2e-3``). The macro and ripple decks now set ``reltol=2e-3`` themselves, and every other bench keeps the default. The upset bench must, because at ``reltol=2e-3`` it flagged a p-drain strike 2 ns after the mask release at tt after 1.30 ns, while the default tolerance misses it (``signoff sim signoff/una_bated.toml upset --corner tt`` on commit a1fc5c3 and on a copy with the option); that strike lies at the edge of detection, where the tolerance decides.
+A coarser relative tolerance changed the macro's figures
+   With ``reltol=2e-3`` the macro run at tt took 780 s of analysis against 1073 s, and the ripple run 674 s against 984 s, with the same ripple figures. But the macro at tt then gave errors = 1 (column 15 still flagged after the clear), against errors = 0 with the default tolerance on the same netlists. Part of that was the flag latch's reset pulse, which was too short to clear the latch reliably (see Flag latch). With the longer pulse, the macro at ss gave the same errors, calibration cycles and flags at either tolerance in 603 s of analysis against 1164 s, so the macro and ripple decks were set to ``reltol=2e-3``. The next CI rehearsal (``bash .ci/run`` on a clean clone of commit b236ec4) then gave errors = 5 at sf, with word 1 read wrong and columns 0 to 3 flagged before the upset, where the default tolerance gives errors = 0 (``signoff sim signoff/una_bated.toml macro --corner sf`` on the same netlists), and the ripple runs were no faster (1058 s at tt against 1020 s). Every bench keeps the default tolerance. The upset bench is as sensitive: at ``reltol=2e-3`` it flagged a p-drain strike 2 ns after the mask release at tt after 1.30 ns, which the default tolerance misses.
 
 Four whole-core runs at once
    A whole-core run with the rebuilt sensing cells holds 4.2 to 4.6 GB, so the sign-off runs four jobs at once on the 23 GB machine (``SIGNOFF_JOBS``).
