@@ -247,7 +247,7 @@ The array's GNDV strap shorted neighbouring columns
    The tap row's GNDV strap first ran across the whole bitcell width, so abutted arrays would have joined the virtual grounds of neighbouring columns. It now stops 0.6 um from each edge.
 
 The extracted column misses the strike that the schematic flags
-   The short deck of signoff/column_core.toml (an idle 1.1 Qc n-drain strike on word 15 at tt, VDD trim at code 15) flags after 0.83 ns on the schematic and misses on the extracted column, whose critical charge is 16.57 fC against 12.97 fC and whose VDDV drops 130 mV against 202 mV. The generated sensing cells spread each detector node over about 60 um of rows, so it extracts at 19.3 fF (VDD sensor) and 23.9 fF (GND sensor) against the 1.6 to 1.9 fF it is sized for, and the VDD sensor's node moved 68 mV in 3.5 ns. The extraction also gives 40.6 fF of wiring on VDDV and 91.5 fF on GNDV against the 5 fF each that column_core's SPICE estimates, and 101.1 fF on the GND sensor's replica rail. Every device on each detector node now stands in two adjacent rows, with the first stage and its inverters, and the nodes extract at 2.16 fF (VDD sensor) and 2.26 fF (GND sensor), most of the rest from gate stubs of neighbouring devices that cross the node's track. The strike is still missed. The extracted VDDV carries 39.6 fF of wiring, mostly the metal4 lane that brings it about 130 um from the VDD sensor's rows to the array, with 4.6 fF to the replica rail vrep and 6.8 fF to the sense source ss, and the bitcells' couplings to word lines and storage nodes (about 10.5 fF). The n-well is the same in both views (60.45 um2 drawn against the estimate's 67 um2). The coupling to vrep moves the replica with the sensed rail and so eats into the difference that the sensor sees. The sensing cells' rails and high-impedance nodes (ss, sr, vg, gb) must be placed again, and the replica capacitors sized against the extracted rails, before the models configuration can take the layout.
+   The short deck of signoff/column_core.toml (an idle 1.1 Qc n-drain strike on word 15 at tt, VDD trim at code 15) flags after 0.83 ns on the schematic and misses on the extracted column, whose critical charge is 16.57 fC against 12.97 fC and whose VDDV drops 130 mV against 202 mV. The generated sensing cells spread each detector node over about 60 um of rows, so it extracts at 19.3 fF (VDD sensor) and 23.9 fF (GND sensor) against the 1.6 to 1.9 fF it is sized for, and the VDD sensor's node moved 68 mV in 3.5 ns. The extraction also gives 40.6 fF of wiring on VDDV and 91.5 fF on GNDV against the 5 fF each that column_core's SPICE estimates, and 101.1 fF on the GND sensor's replica rail. Every device on each detector node now stands in two adjacent rows, with the first stage and its inverters, and the nodes extract at 2.16 fF (VDD sensor) and 2.26 fF (GND sensor), most of the rest from gate stubs of neighbouring devices that cross the node's track. The strike is still missed. The extracted VDDV carries 39.6 fF of wiring, mostly the metal4 lane that brings it about 130 um from the VDD sensor's rows to the array, with 4.6 fF to the replica rail vrep and 6.8 fF to the sense source ss, and the bitcells' couplings to word lines and storage nodes (about 10.5 fF). The n-well is the same in both views (60.45 um2 drawn against the estimate's 67 um2). The coupling to vrep moves the replica with the sensed rail and so eats into the difference that the sensor sees. The same deck with fixed charges on both views shows why. A 10 fC pull on VDDV drops it by 163 mV on the schematic and 81 mV extracted, so the rail's effective capacitance doubled from 61 fF to 124 fF, and the sense source ss followed VDDV by 0.71 of its drop against 0.84, because 16.7 fF of its wiring goes to VSS. The sense device's gate drive therefore rose by 66 mV against 134 mV for a 14.27 fC strike, and FIRE never rose, even at 40 fC. The replica rail and the detector gate moved less than on the schematic, so coupling into them was not the cause. Deleting wiring capacitors from the extracted netlist located the loss: without the wiring of VDDV and ss FIRE rose after 3.57 ns, without det's 2.16 fF as well after 1.50 ns, and without any of the VDD sensor's wiring after 1.00 ns, against 0.66 ns on the schematic. Four other row orders of the VDD sensor cut VDDV's wiring to 30.3 fF at best, but each moved the detector rows away from the first stage and grew det to 6.5 to 7.7 fF, so none fired. The schematic's 5 fF estimate for VDDV is far below the 30 fF that the drawn array alone carries, and the replica capacitor is matched to neither view (vrep's effective capacitance is 130 fF on the schematic and 192 fF extracted). The next step is in the circuit: the rail estimate raised to the extracted figure, the detector's charge budget closed again against it, the replica capacitor sized against the extracted rail and a larger coupling into ss, with the detector rows kept as drawn while the source nodes are shortened.
 
 Rows still missed
 -----------------
