@@ -259,6 +259,8 @@ Detection at ss, sf and fs
 
    A fourth cell was tried on the column benches and is not in this release. It doubles the sense tail to 12 units with a W 2 detector, copies the reference into the detector node through a 1:2 mirror (so the unit balance and the trim steps stay as they are), and shortens the first stage's pfet to L 0.2. Its 2 ns threshold at code 15 is 80.2 mV at tt and 82.8 mV at ss (``detector_vdd`` sweep), and the upset bench at tt meets detect_ns (1.3 ns) and detect_read_ns (1.82 ns). At ss it flags the idle 1.1 Qc n-drain strike after 2.31 ns but misses p-drain strikes 0.5 to 2 ns after a write's release and an n-drain strike during a read after a write; at fs it misses a 1 pC n-drain strike during a read after a write. Its detector node grew from 1.7 to 2.0 fF, so the charge ratio is still 0.97 to 1.14, and a tripped code recovers no faster: the stepped search (``searchcol`` sweep) first reads it clean at code 12 at tt, against 9 for the present cell, which would leave three codes of room for mismatch. It was therefore not merged.
 
+   The slow recovery was traced to the sense source ss. While the detector node was low, the sense device could pass only the mirror's current, so the tail pulled ss about 80 mV below its rest, and ss then had to be recharged through its 100 fF coupling capacitor by a surplus of one or two trim steps (about 15 nA a step), which took 200 to 280 ns. A fifth version of the cell, also tried on the column benches only, drops the source clamps and adds a minimum nfet follower from VDD to the detector node with its gate on the first stage's output. It conducts only once that output has risen and then holds the node just under the trip point, so the clamp level follows the trip at every corner, the sense device keeps its tail current while tripped, and a code that clears needs the node to rise only a few mV. The stepped search then first reads the VDD sensor clean at code 8 at tt and ss, FIRE falls 4.9 ns after the rail recovers (against 10.8 ns), the charge ratio at tt is 1.60, and the upset bench at tt gives detect_ns 1.2 ns and detect_read_ns 1.68 ns (``searchcol``, ``detector_vdd`` and ``upset`` at tt). Without the clamps' draw the surplus at code 15 grew, so code 15 lies at or above the smallest 1.1 Qc drop at ss and fs (91.0 and 108.6 mV in a deck outside the sign-off, against 90 and 103 mV). The other corners have not been run through the sign-off, so this cell is not in this release either.
+
 Calibration at ss and under mismatch
    At ss the macro's calibration ends in CAL_FAIL after 51 cycles, and so do four mismatch samples of the ripple bench at tt, each leaving 1 to 2 false flags. At tt a tripped code needs 104 to 193 ns in a column to recover, against a 60 ns search step; the recovery was not measured at ss, where -40 C slows the detectors further. Faster recovery of the detector node, or a search whose steps wait for it within the 64 cycles of the specification, is needed.
 
