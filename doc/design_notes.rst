@@ -261,6 +261,8 @@ Detection at ss, sf and fs
 
    The slow recovery was traced to the sense source ss. While the detector node was low, the sense device could pass only the mirror's current, so the tail pulled ss about 80 mV below its rest, and ss then had to be recharged through its 100 fF coupling capacitor by a surplus of one or two trim steps (about 15 nA a step), which took 200 to 280 ns. A fifth version of the cell, also tried on the column benches only, drops the source clamps and adds a minimum nfet follower from VDD to the detector node with its gate on the first stage's output. It conducts only once that output has risen and then holds the node just under the trip point, so the clamp level follows the trip at every corner, the sense device keeps its tail current while tripped, and a code that clears needs the node to rise only a few mV. The stepped search then first reads the VDD sensor clean at code 8 at tt and ss, FIRE falls 4.9 ns after the rail recovers (against 10.8 ns), the charge ratio at tt is 1.60, and the upset bench at tt gives detect_ns 1.2 ns and detect_read_ns 1.68 ns (``searchcol``, ``detector_vdd`` and ``upset`` at tt). Without the clamps' draw the surplus at code 15 grew, so code 15 lies at or above the smallest 1.1 Qc drop at ss and fs (91.0 and 108.6 mV in a deck outside the sign-off, against 90 and 103 mV). The other corners have not been run through the sign-off, so this cell is not in this release either.
 
+   Narrowing the detector clamp's diodes (W 25 and 38 to W 6 and 10), so that the node rests lower, and half a unit more in the sense tail then brought code 15 to 67.4 mV at tt, 80.1 at ss, 63.9 at ff, 65.8 at sf and 83.1 at fs, with FIRE released 4.0 to 9.0 ns after the rail and the stepped search's first clean code at 8 or 9 at every corner (``detector_vdd`` and ``searchcol`` at each corner). The upset bench then meets detect at every corner (1.12, 2.52, 0.72, 1.18 and 1.59 ns) and detect_read at all but ss, where an n-drain strike during the read after a write lands as RBYP's edge lifts VDDV by about 5 mV, so the drop reaches 77 mV against 89.7 mV idle and the detector node stops on the first stage's trip. The drift bench at tt raises a false flag in two of its four samples, and the cell draws 912 nA at code 8 against 573 nA for the present cell (``quiescent_vdd`` sweep). These remain open before the cell can replace the present one.
+
 Calibration at ss and under mismatch
    At ss the macro's calibration ends in CAL_FAIL after 51 cycles, and so do four mismatch samples of the ripple bench at tt, each leaving 1 to 2 false flags. At tt a tripped code needs 104 to 193 ns in a column to recover, against a 60 ns search step; the recovery was not measured at ss, where -40 C slows the detectors further. Faster recovery of the detector node, or a search whose steps wait for it within the 64 cycles of the specification, is needed.
 
