@@ -271,7 +271,7 @@ The GND sensor alone
 
    A rebuilt GND sensor was tried on the column benches and is not in this release. Its threshold was set by its sense current, not by its node: every code took one unit out of a sense tail of about six, so each code added 10 to 12 mV. The rebuilt cell has a standard-Vt pair of W 2 and L 0.35 (a W 10 lvt pair had sat at its off-current floor at fs), a detector clamp on its own gate from a diode above the gate bias, so that the node rests higher, an lvt gate-bias diode, which keeps the tails out of triode at ss, and a trim whose lowest bit moves half a unit. At code 11 the GND sensor alone flags the 1.1 Qc p-drain strike after 1.19 ns at tt, 1.05 ns at ff, 1.77 ns at ss, 1.43 ns at sf and 2.27 ns at fs (``signoff sim signoff/una_bated.toml upset --corner C --samples 0 --at coden=11``). But the stepped search (``searchcol`` sweep) first reads it clean at code 11 at tt and 13 at fs, against code 5 or lower from a fresh operating point, so a tripped code is still flagged at the clear 20 ns after the step, and its first stage trips only 66 mV (tt) to 163 mV (fs) above the node's rest level. Its recovery must fit within the search's step before it can be merged.
 
-   The slow recovery came from the sense source: once a code tripped, the detector node ran to the top, the pair and cascode entered triode, and the sense source rose 40 to 80 mV above the reference source on its 160 fF coupling capacitor, from where only the source clamp bled it back at about 0.15 mV/ns, so FIRE stayed high 231 ns after the step to code 8 at tt. A pfet of W 0.42 and L 0.5 from the cascode node to VSS, with its gate on the first stage's output, now takes the excess sense current once the stage trips, so the node rests just past the trip and the sense source stays at its rest. The stepped search then first reads the GND sensor clean at code 8 at tt and fs, as a fresh operating point does, and FIRE falls 9.2 ns (tt) and 14.4 ns (fs) after the step to a clean code (``searchcol`` sweep). A sink of L 0.15 released in 4.0 ns but held the stage output at 0.52 to 0.73 V while tripped, too near the inverter's threshold. The other corners, the upset bench with this sink and the drift bench have not been run, so this cell is not in this release.
+   The slow recovery came from the sense source: once a code tripped, the detector node ran to the top, the pair and cascode entered triode, and the sense source rose 40 to 80 mV above the reference source on its 160 fF coupling capacitor, from where only the source clamp bled it back at about 0.15 mV/ns, so FIRE stayed high 231 ns after the step to code 8 at tt. A pfet of W 0.42 and L 0.5 from the cascode node to VSS, with its gate on the first stage's output, now takes the excess sense current once the stage trips, so the node rests just past the trip and the sense source stays at its rest. The stepped search then first reads the GND sensor clean at code 8 at tt and fs, as a fresh operating point does, and FIRE falls 9.2 ns (tt) and 14.4 ns (fs) after the step to a clean code (``searchcol`` sweep). A sink of L 0.15 released in 4.0 ns but held the stage output at 0.52 to 0.73 V while tripped, too near the inverter's threshold. The search then still read the sensor first clean at code 10 at ff and 12 at sf, because the clamp's gate sat one lvt diode above the long gate-bias leaker, which at -40 C needs as much gate voltage for one unit as the first stage needs for its whole load, so the clamp still fed 60 to 100 nA into the node at the trip. The clamp's gate now has its own unit into two lvt diodes of the clamp's and first stage's own size, so the node rests below the trip by the ratio of the load current to one unit at every corner, and the search first reads the sensor clean at code 8 at tt, ff and fs and at code 6 at ss and sf. At code 11 the GND sensor alone then flags the 1.1 Qc p-drain strike after 1.09, 1.75, 1.49, 2.93 and 2.59 ns at tt, ss, ff, sf and fs (``upset`` with ``--at coden=11``), no code that the search can leave trips at rest, and no flipping write raises FIRE. The rest-to-trip step is only 54 mV (sf) to 195 mV (fs): at fs the 2 ns threshold grows by about 0.19 mV for each mV of step, so a 0.3 V step would put the fs detection near 3.6 ns, and this detector cannot have both. With the present VDD sensor the column still misses strikes after a write at ss and idle n-drain strikes at ss, sf and fs, and the drift bench has not been run with this cell, so it is not in this release.
 
 FIRE's release after an upset
    FIRE falls 11.6 to 14.7 ns after the rail recovers, against 10 ns. At sf the macro's clear, 40 ns after its upset, leaves column 15 flagged.
