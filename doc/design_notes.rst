@@ -252,7 +252,7 @@ The extracted column misses the strike that the schematic flags
 Rows still missed
 -----------------
 
-The CI run of commit 4693c52 (``bash .ci/run`` on a clean clone) left these rows unmet. Each stands in the pending list with its figures.
+The CI run of commit f73e5a6 (``bash .ci/run`` on a clean clone) left these rows unmet. Each stands in the pending list with its figures. The rows function, no_false_alarm, no_false_alarm_ripple and no_false_alarm_step, which the run of commit 4693c52 missed at ss (and function at sf), are met at every corner since the flag latch's reset pulse was lengthened.
 
 Detection at ss, sf and fs
    Three VDD sensing cells have been built: the first release's ratioed cell (thresholds 88 to 97 mV at ss and sf, tripping at rest at ff and fs), the first rebuilt cell of 80 devices (114 to 136 mV within 2 ns at code 15), and the present cell (84.9 to 105 mV at code 15 before the source clamps, 108 to 128 mV with them). Against the smallest 1.1 Qc n-drain drops of 90 mV (ss), 100 mV (sf) and 103 mV (fs), every clean code of the present cell is too high at those corners, and the upset bench misses those strikes. The charge budget of design-review finding 10 shows why: the branch delivers 0.66 to 1.6 times the charge it must, against 2. A larger branch current or a smaller detector node, with a clamp that costs no threshold at rest, is the next step.
@@ -263,8 +263,8 @@ Detection at ss, sf and fs
 
    Narrowing the detector clamp's diodes (W 25 and 38 to W 6 and 10), so that the node rests lower, and half a unit more in the sense tail then brought code 15 to 67.4 mV at tt, 80.1 at ss, 63.9 at ff, 65.8 at sf and 83.1 at fs, with FIRE released 4.0 to 9.0 ns after the rail and the stepped search's first clean code at 8 or 9 at every corner (``detector_vdd`` and ``searchcol`` at each corner). The upset bench then meets detect at every corner (1.12, 2.52, 0.72, 1.18 and 1.59 ns) and detect_read at all but ss, where an n-drain strike during the read after a write lands as RBYP's edge lifts VDDV by about 5 mV, so the drop reaches 77 mV against 89.7 mV idle and the detector node stops on the first stage's trip. The drift bench at tt raises a false flag in two of its four samples, and the cell draws 912 nA at code 8 against 573 nA for the present cell (``quiescent_vdd`` sweep). These remain open before the cell can replace the present one.
 
-Calibration at ss and under mismatch
-   At ss the macro's calibration ends in CAL_FAIL after 51 cycles, and so do four mismatch samples of the ripple bench at tt, each leaving 1 to 2 false flags. At tt a tripped code needs 104 to 193 ns in a column to recover, against a 60 ns search step; the recovery was not measured at ss, where -40 C slows the detectors further. Faster recovery of the detector node, or a search whose steps wait for it within the 64 cycles of the specification, is needed.
+Calibration under mismatch
+   At ss the calibration ended in CAL_FAIL because the flag latch could not be cleared there (see Flag latch); it now ends after 36 cycles at every corner. Four mismatch samples of the ripple bench at tt still end in CAL_FAIL after 51 cycles and leave 1 or 2 false flags each. The search overshoots a sensor's clean code only when a tripped code has not released FIRE by the clear, 20 ns after the step; with the present cells that costs about one code at tt (the stepped search reads the VDD sensor first clean at 9 and the GND sensor at 8, against 8 and 7 from a fresh operating point). A column of one mismatch sample first came clean at GND code 11 in a diagnostic run, above the GND sensor's top code of 10, so the GND sensor's trim leaves too little room above its nominal code. Both cells tried on the column benches (above and below) release FIRE within 5 to 15 ns of a step and read first clean at 8 at tt with a top code three or more codes higher.
 
 The GND sensor alone
    At code 10 the GND sensor's thresholds (142 to 318 mV) lie above the 1.1 Qc p-drain rises (115 to 178 mV) at every corner once its source clamp is in, so it does not flag those strikes by itself; at fs it trips at rest at no code. The VDD sensor flags the idle 1.1 Qc p-drain strikes at every corner but sf.
@@ -274,4 +274,4 @@ The GND sensor alone
    The slow recovery came from the sense source: once a code tripped, the detector node ran to the top, the pair and cascode entered triode, and the sense source rose 40 to 80 mV above the reference source on its 160 fF coupling capacitor, from where only the source clamp bled it back at about 0.15 mV/ns, so FIRE stayed high 231 ns after the step to code 8 at tt. A pfet of W 0.42 and L 0.5 from the cascode node to VSS, with its gate on the first stage's output, now takes the excess sense current once the stage trips, so the node rests just past the trip and the sense source stays at its rest. The stepped search then first reads the GND sensor clean at code 8 at tt and fs, as a fresh operating point does, and FIRE falls 9.2 ns (tt) and 14.4 ns (fs) after the step to a clean code (``searchcol`` sweep). A sink of L 0.15 released in 4.0 ns but held the stage output at 0.52 to 0.73 V while tripped, too near the inverter's threshold. The search then still read the sensor first clean at code 10 at ff and 12 at sf, because the clamp's gate sat one lvt diode above the long gate-bias leaker, which at -40 C needs as much gate voltage for one unit as the first stage needs for its whole load, so the clamp still fed 60 to 100 nA into the node at the trip. The clamp's gate now has its own unit into two lvt diodes of the clamp's and first stage's own size, so the node rests below the trip by the ratio of the load current to one unit at every corner, and the search first reads the sensor clean at code 8 at tt, ff and fs and at code 6 at ss and sf. At code 11 the GND sensor alone then flags the 1.1 Qc p-drain strike after 1.09, 1.75, 1.49, 2.93 and 2.59 ns at tt, ss, ff, sf and fs (``upset`` with ``--at coden=11``), no code that the search can leave trips at rest, and no flipping write raises FIRE. The rest-to-trip step is only 54 mV (sf) to 195 mV (fs): at fs the 2 ns threshold grows by about 0.19 mV for each mV of step, so a 0.3 V step would put the fs detection near 3.6 ns, and this detector cannot have both. With the present VDD sensor the column still misses strikes after a write at ss and idle n-drain strikes at ss, sf and fs, and the drift bench has not been run with this cell, so it is not in this release.
 
 FIRE's release after an upset
-   FIRE falls 11.6 to 14.7 ns after the rail recovers, against 10 ns. At sf the macro's clear, 40 ns after its upset, leaves column 15 flagged.
+   FIRE falls 11.6 to 14.7 ns after the rail recovers, against 10 ns. The macro's clear, 40 ns after its upset, now clears column 15 at every corner, since the longer reset pulse no longer ends before the latch has flipped. The VDD sensor tried with a follower on its detector node releases FIRE 4.0 to 9.0 ns after the rail.

@@ -30,42 +30,48 @@ The macro has no column multiplexer, so column i holds bit i of every word. The 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads); no layout exists yet. Unless a row says otherwise, the figures come from one CI run, `bash .ci/run` on a clean clone of commit 4693c52, which ran `signoff run -j 4 signoff/una_bated.toml` (sign-off figures at the five corners of the specification and in four mismatch samples at tt). A dash marks a run in which a strike was missed, so the bench printed no delay.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads). The column is drawn (see Layout), but the extracted column does not yet detect, so the sign-off still simulates the schematic. Unless a row says otherwise, the figures come from one CI run, `bash .ci/run` on a clean clone of commit f73e5a6, which ran `signoff run -j 4` on signoff/column_core.toml and signoff/una_bated.toml (sign-off figures at the five corners of the specification and in four mismatch samples at tt). A dash marks a run in which a strike was missed, so the bench printed no delay.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | 33 | 0 | 1 | 0 |
-| Calibration length (cycles) | 64 | 36 | 51 | 36 | 36 | 36 |
-| False flags over the writes and reads | 0 | 0 | 16 | 0 | 0 | 0 |
-| Standby current, array and all sensors (uA) | 35 at tt | 22.6 | | | | |
-| Upset to flag in the macro (50 fC, idle cycle, ns) | | 0.89 | - | 0.82 | 0.88 | 1.44 |
+| Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Calibration length (cycles) | 64 | 36 | 36 | 36 | 36 | 36 |
+| False flags over the writes and reads | 0 | 0 | 0 | 0 | 0 | 0 |
+| Standby current, array and all sensors (uA) | 35 at tt | 22.5 | | | | |
+| Upset to flag in the macro (50 fC, idle cycle, ns) | | 0.89 | 1.20 | 0.82 | 0.88 | 1.44 |
 | Upset to flag at the top codes, 1.1 Qc to 1 pC, idle, CLR edges and mask release (ns) | 3 | - | - | 1.37 | - | - |
 | Upset during a read of another word, to flag (ns) | 3 | - | - | 2.07 | - | - |
 | Smallest VDDV drop, 1.1 Qc n-drain (mV) | | 119 | 90 | 148 | 100 | 103 |
-| Smallest GNDV rise, 1.1 Qc p-drain (mV) | | 160 | 140 | 178 | 115 | 135 |
-| False flags under 100 mV pp ripple at 10, 50 and 200 MHz | 0 | 0 | 16 | 0 | 0 | 0 |
-| False flags across a 100 mV supply step in 100 ps | 0 | 0 | 16 | 0 | 0 | 0 |
+| Smallest GNDV rise, 1.1 Qc p-drain (mV) | | 160 | 140 | 178 | 116 | 135 |
+| False flags under 100 mV pp ripple at 10, 50 and 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| False flags across a 100 mV supply step in 100 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 | False flags under 200 mV pp ripple (stretch) | 0 | 0 | 16 | 0 | 0 | 16 |
 | Read access, word line to sense output, far column (ns) | 4 | 1.80 | 2.90 | 1.38 | 2.78 | 2.18 |
 | Read noise margin, mean minus 3 sigma of 30 samples (mV) | 100 | 377 | 390 | 308 | 370 | 356 |
 | Bias settled after the supply reaches 1.62 V (us) | 5 | 1.40 | 1.74 | 1.18 | 1.37 | 1.41 |
 
-Under mismatch (four samples at tt): the upset bench flags every strike in one sample (2.42 ns) and misses p-drain strikes in the other three, the ripple bench raises 1 or 2 false flags in each sample after calibration ends in CAL_FAIL, and the drift bench (trims found at 125 C and 1.98 V, reads under ripple at -40 C and 1.62 V; trims found cold, 1.1 Qc strikes hot) gives 0 false flags and flags in 1.47 to 1.83 ns. The GND sensor alone misses its 1.1 Qc p-drain strikes at code 10 at every corner. Every unmet row stands in `signoff/pending` with its figure and reason, and the design notes give the causes. The threshold of every trim code of both sensing cells at each corner is plotted in doc/threshold.png (`make threshold-sweep` and `make plots`), and doc/crossings.rst holds each block's shortest bench at the crossings of the range (`make crossings`).
+Under mismatch (four samples at tt): the upset bench flags every strike in one sample (2.56 ns) and misses p-drain strikes in the other three, the ripple bench raises 1 or 2 false flags in each sample after calibration ends in CAL_FAIL after 51 cycles, and the drift bench (trims found at 125 C and 1.98 V, reads under ripple at -40 C and 1.62 V; trims found cold, 1.1 Qc strikes hot) gives 0 false flags and flags in 1.47 to 1.83 ns. The GND sensor alone misses its 1.1 Qc p-drain strikes at code 10 at every corner. Every unmet row stands in `signoff/pending` with its figure and reason, and the design notes give the causes and the cells tried on the column benches since. The threshold of every trim code of both sensing cells at each corner is plotted in doc/threshold.png (`make threshold-sweep` and `make plots`), and doc/crossings.rst holds each block's shortest bench at the crossings of the range (`make crossings`).
+
+## Layout
+
+![column_core](doc/column_core.png)
+
+column_core, one column of the macro, is drawn by `layout/column_core.tcl` (shown above on its side). It is 14.01 um wide, three bitcell pitches, and 306.66 um long: the 16-word array keeps the left pitch with the sensing cells' capacitors beside it, and the sensing cells and the flag latch stand below word 0. In the CI run above it gave 0 DRC errors in Magic's full rules and in the KLayout deck, matched in LVS, and extracted in signoff/column_core.toml. Its one row, an idle 1.1 Qc n-drain strike on word 15 of the extracted column at tt, is missed there and flagged in 0.83 ns on the schematic; the design notes give the cause.
 
 ## Run time
 
-The minutes below are from the same CI run (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). Two threshold sweeps and then two crossings runs shared the 8-core machine with it for most of its length. A whole-core run holds 4.2 to 4.6 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 105 minutes, nearly all of it in the sign-off's spec check (6284 s). That is longer than the 60 minutes asked of this release, and the pending list says so.
+The minutes below are from the same CI run (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). Helper simulations of single columns shared the 8-core machine with it for its whole length, at the lowest scheduling priority. A whole-core run holds 4.2 to 4.8 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 99 minutes, nearly all of it in the sign-off's spec check of una_bated (5883 s); column_core's checks took under a minute. That is longer than the 60 minutes asked, and the summed 384 minutes would take over three hours on two cores; the pending list says so.
 
 | Bench | Runs | Longest run (min) | Summed run time (min) | Wall (min) |
 |---|---|---|---|---|
-| macro | 5 | 21.1 | 86.7 | 28.8 |
-| ripple | 9 | 24.5 | 194.1 | 58.7 |
-| upset | 9 | 9.0 | 70.6 | 25.3 |
-| drift | 4 | 7.3 | 26.4 | 9.7 |
-| snm | 150 | 0.3 | 17.9 | 8.2 |
-| startup | 5 | 3.1 | 15.0 | 6.1 |
-| access | 5 | 0.5 | 2.2 | 2.2 |
-| all | 187 | | 412.9 | 104.7 |
+| macro | 5 | 19.9 | 83.9 | 29.4 |
+| ripple | 9 | 22.0 | 173.2 | 53.5 |
+| upset | 9 | 8.6 | 64.9 | 22.8 |
+| drift | 4 | 7.8 | 27.9 | 10.9 |
+| snm | 150 | 0.2 | 15.8 | 7.1 |
+| startup | 5 | 3.4 | 16.0 | 6.5 |
+| access | 5 | 0.5 | 2.2 | 2.1 |
+| all | 187 | | 383.9 | 98.0 |
 
 ## Pins
 
