@@ -79,7 +79,7 @@ The sense source needs headroom above the first stage's trip at fs
 Flag latch
 ----------
 
-The flag latch was redrawn with wires. Its reset pulse from the rising edge of CLR lasts 0.30 ns at tt (0.23 to 0.48 ns over the corners), and a set reaches FLAG 0.12 to 0.24 ns after FIRE (``latch_check`` sweep).
+The flag latch was redrawn with wires. A set reaches FLAG 0.12 to 0.24 ns after FIRE (``latch_check`` sweep). Its reset pulse from the rising edge of CLR first lasted 0.30 ns at tt (0.23 to 0.48 ns over the corners, same sweep), which proved too short.
 
 A reset pulse of 0.4 ns could not clear the latch at ss
    The calibration at ss ended in CAL_FAIL although every sensor of a column came clean by code 9. A column whose trims step up every 60 ns with a clear at each step (``signoff sim benches/sweeps/sweeps.toml searchcol --corner ss``) showed FIRE low from code 9 on while FP and FN stayed high through every later clear. The delay line of three inverters of L 0.4 gave a reset pulse of 0.40 ns at ss, which ended before FP had fallen, so the hold path, whose gates are FP and rstb, set the latch again. With L 0.8 the pulse lasts 0.56 ns at ff, 0.76 ns at tt, 0.90 ns at fs and 1.10 ns at ss and sf, and the same sweep clears FP and FN at the first clean code at all five corners, also with 10 fF on FP and FN. A set still wins during the pulse, so a strike whose FIRE outlasts the pulse is not lost.
