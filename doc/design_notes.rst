@@ -263,6 +263,8 @@ Detection at ss, sf and fs
 
    Narrowing the detector clamp's diodes (W 25 and 38 to W 6 and 10), so that the node rests lower, and half a unit more in the sense tail then brought code 15 to 67.4 mV at tt, 80.1 at ss, 63.9 at ff, 65.8 at sf and 83.1 at fs, with FIRE released 4.0 to 9.0 ns after the rail and the stepped search's first clean code at 8 or 9 at every corner (``detector_vdd`` and ``searchcol`` at each corner). The upset bench then meets detect at every corner (1.12, 2.52, 0.72, 1.18 and 1.59 ns) and detect_read at all but ss, where an n-drain strike during the read after a write lands as RBYP's edge lifts VDDV by about 5 mV, so the drop reaches 77 mV against 89.7 mV idle and the detector node stops on the first stage's trip. The drift bench at tt raises a false flag in two of its four samples, and the cell draws 912 nA at code 8 against 573 nA for the present cell (``quiescent_vdd`` sweep). These remain open before the cell can replace the present one.
 
+   The drift false flags came from the tail units' mismatch, which in weak inversion moves a unit's current by the threshold offset over n times the thermal voltage, about 1.6 times more at -40 C than at 125 C: in sample 2 the cold search needed code 14 where the hot one found 12, one sense-side unit and the whole margin of the CAL guard, while a read moved the detector node by only 55 to 57 mV. Units of W 0.84 and L 5 halve the offset at the same current, and the drift bench at tt then found equal hot and cold codes in all four samples with no false flag (``drift`` with ``-j 1``). But the wider units added about 10 fF to the sense source, which its coupling capacitor puts on VDDV, so at ss the 1.1 Qc drop fell from 89.7 to 83.5 mV, detection took 2.98 ns and two read strikes were missed, and the cell draws 952 nA at code 8. Units of W 0.42 and L 5 are the next to try.
+
 Calibration under mismatch
    At ss the calibration ended in CAL_FAIL because the flag latch could not be cleared there (see Flag latch); it now ends after 36 cycles at every corner. Four mismatch samples of the ripple bench at tt still end in CAL_FAIL after 51 cycles and leave 1 or 2 false flags each. The search overshoots a sensor's clean code only when a tripped code has not released FIRE by the clear, 20 ns after the step; with the present cells that costs about one code at tt (the stepped search reads the VDD sensor first clean at 9 and the GND sensor at 8, against 8 and 7 from a fresh operating point). A column of one mismatch sample first came clean at GND code 11 in a diagnostic run, above the GND sensor's top code of 10, so the GND sensor's trim leaves too little room above its nominal code. Both cells tried on the column benches (above and below) release FIRE within 5 to 15 ns of a step and read first clean at 8 at tt with a top code three or more codes higher.
 
