@@ -143,18 +143,21 @@ $(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice layout/%.dummies
 	@mkdir -p $(@D)
 	awk -v dummies=layout/$*.dummies '/^\*\*\.ends/ {while ((getline line < dummies) > 0) print line} {print}' $< > $@
 
+# turn an xschem netlist into a plain subcircuit
+SUBCKT := sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/'
+
 # column_core over its leaves, without the estimated wire loads that the
 # layout replaces
 $(BUILD)/lvs/column_core.spice: spice/column_core.spice $(BUILD)/netlist/bitcell.spice $(BUILD)/netlist/flag_latch.spice $(LVS_NETLISTS)
 	@mkdir -p $(@D)
-	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(filter-out spice/%,$^) > $@
+	$(SUBCKT) $(filter-out spice/%,$^) > $@
 	awk '/^\* estimated wire loads/ {skip = 1} /^\.ends/ {skip = 0} !skip' $< >> $@
 
 # the bias as a subcircuit that the column's own deck includes, since the
 # column's configuration lists only the drawn cell
 $(BUILD)/bench/bias.spice: $(BUILD)/netlist/bias.spice
 	@mkdir -p $(@D)
-	sed -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
+	$(SUBCKT) $< > $@
 
 $(LAYOUT)/drawn: layout/column_core.tcl $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/column_core.spice $(BUILD)/bench/bias.spice | $(BUILD)/home/.xschem
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)

@@ -4,6 +4,7 @@
 # plain and mirrored, so that every side meets a copy of itself in both
 # mirrorings, and prints the full DRC count as "abut CELL: N".
 if {[catch {
+    source [file join [file dirname [info script]] full_drc.tcl]
     set name $env(CELL)
     load $name
     set width [expr {[lindex [property FIXED_BBOX] 2] / 100.0}]
@@ -18,16 +19,7 @@ if {[catch {
     }
 
     # check the row
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    if {$count eq ""} {set count 0}
-    foreach {rule boxes} [drc listall why] {
-        puts "rule $rule ([llength $boxes])"
-        foreach b [lrange $boxes 0 2] {puts "    $b"}
-    }
+    set count [full_drc_count]
     puts "abut $name: $count"
 } problem]} {
     puts "FAILED $problem"
