@@ -52,7 +52,16 @@ rforce_qb force_qb x1.xcell15.qb 1e12
 .ic v(fp)=0 v(fn)=0 v(x1.xfl.fpb)={vdd} v(x1.xfl.fnb)={vdd}
 
 .control
-save v(x1.xcell15.q) v(x1.xcell15.qb)
+save v(x1.xcell15.q) v(x1.xcell15.qb) v(vdd) v(bl) v(blb) v(x1.vddv) v(x1.gndv)
+
+* read levels with nothing forced
+tran 50p 5n
+meas tran vddv_read find v(x1.vddv) at=5n
+meas tran gndv_read find v(x1.gndv) at=5n
+meas tran vdd_read find v(vdd) at=5n
+set vdd_read = $&vdd_read
+set vddv_read = $&vddv_read
+set gndv_read = $&gndv_read
 
 * ramp q and record qb
 alter rforce_q = 1e-3
@@ -61,6 +70,17 @@ let q = v(x1.xcell15.q)
 let qb = v(x1.xcell15.qb)
 setscale q
 wrdata butterfly_q.txt qb
+meas tran bl_low min v(bl)
+meas tran blb_low min v(blb)
+meas tran vddv_low min v(x1.vddv)
+meas tran gndv_high max v(x1.gndv)
+let shift = vector(4)
+let shift[0] = $vdd_read - bl_low
+let shift[1] = $vdd_read - blb_low
+let shift[2] = $vddv_read - vddv_low
+let shift[3] = gndv_high - $gndv_read
+let worst = vecmax(shift)
+set shift_q = $&worst
 
 * ramp qb and record q
 alter rforce_q = 1e12
@@ -70,6 +90,24 @@ let q = v(x1.xcell15.q)
 let qb = v(x1.xcell15.qb)
 setscale qb
 wrdata butterfly_qb.txt q
+meas tran bl_low min v(bl)
+meas tran blb_low min v(blb)
+meas tran vddv_low min v(x1.vddv)
+meas tran gndv_high max v(x1.gndv)
+let shift = vector(4)
+let shift[0] = $vdd_read - bl_low
+let shift[1] = $vdd_read - blb_low
+let shift[2] = $vddv_read - vddv_low
+let shift[3] = gndv_high - $gndv_read
+let worst = vecmax(shift)
+set shift_qb = $&worst
+
+* largest departure of the bitlines and rails from their read levels
+let shift = vector(2)
+let shift[0] = $shift_q
+let shift[1] = $shift_qb
+let read_bias_shift_mv = 1000 * vecmax(shift)
+print read_bias_shift_mv
 .endc
 
 .end
