@@ -1,11 +1,11 @@
-* una-bated read noise margin of the far cell with both sensing cells in place
+* una-bated read noise margin at the read bias of a column with both sensing cells
 
 .include ../spice/column_core.spice
 
 * supply
 vdd vdd 0 {vdd}
 
-* bias, one column core and the precharge that holds its bitlines
+* bias, one column core reading word 15, and the precharge that holds its bitlines
 xbias vdd 0 vbn vbp bias
 x1 vdd 0 bl blb low low low low low low low low low low low low low low low high vbn vbp high low low low low
 + high high high high high high high high fp fn flag column_core
@@ -22,16 +22,29 @@ xload_fp fp 0 0 vdd vdd fp_pin sky130_fd_sc_hd__buf_1
 xload_fn fn 0 0 vdd vdd fn_pin sky130_fd_sc_hd__buf_1
 xload_flag flag 0 0 vdd vdd flag_pin sky130_fd_sc_hd__buf_1
 
+* cell under test at the read bias: word line and both bitlines at VDD, rails at the column's read levels
+* The rails follow the column's own through unity-gain sources, so the current that the sweep forces
+* into the cell stays off the column's bitlines and rails, which a read never loads that way.
+vbl_cut bl_cut vdd 0
+vblb_cut blb_cut vdd 0
+evddv_cut vddv_cut 0 x1.vddv 0 1
+egndv_cut gndv_cut 0 x1.gndv 0 1
+xcut bl_cut blb_cut vdd vddv_cut gndv_cut 0 bitcell
+
 * forcing ramps, each switched in by dropping its resistor from 1 Tohm to 1 mohm
 * A 50 ns ramp stands in for .dc, because in HSPICE compatibility mode every DC point is solved
 * afresh with gmin stepping, which is 30 times slower here and once landed on a wrong state.
-* The ramp waits 5 ns for the column to settle from its initial conditions.
-vforce_q force_q 0 pwl(0 0 5n 0 55n {vdd})
-rforce_q force_q x1.xcell15.q 1e12
-vforce_qb force_qb 0 pwl(0 0 5n 0 55n {vdd})
-rforce_qb force_qb x1.xcell15.qb 1e12
+* The ramp waits 25 ns for VDDV to settle within 0.2 mV of its read level after the initial conditions.
+vforce_q force_q 0 pwl(0 0 25n 0 75n {vdd})
+rforce_q force_q xcut.q 1e12
+vforce_qb force_qb 0 pwl(0 0 25n 0 75n {vdd})
+rforce_qb force_qb xcut.qb 1e12
 
-* The other cells alternate. They need .ic, because the DC solution ignores .nodeset and leaves them metastable.
+* The operating point with q forced low failed without a start state for the cell under test.
+* The qb sweep overrides it with its forcing source.
+.ic v(xcut.q)=0 v(xcut.qb)={vdd}
+
+* The column's cells alternate. They need .ic, because the DC solution ignores .nodeset and leaves them metastable.
 .ic v(x1.xcell0.q)=0 v(x1.xcell0.qb)={vdd}
 .ic v(x1.xcell1.q)={vdd} v(x1.xcell1.qb)=0
 .ic v(x1.xcell2.q)=0 v(x1.xcell2.qb)={vdd}
@@ -47,66 +60,58 @@ rforce_qb force_qb x1.xcell15.qb 1e12
 .ic v(x1.xcell12.q)=0 v(x1.xcell12.qb)={vdd}
 .ic v(x1.xcell13.q)={vdd} v(x1.xcell13.qb)=0
 .ic v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
+.ic v(x1.xcell15.q)={vdd} v(x1.xcell15.qb)=0
 
 * flags start clear
 .ic v(fp)=0 v(fn)=0 v(x1.xfl.fpb)={vdd} v(x1.xfl.fnb)={vdd}
 
 .control
-save v(x1.xcell15.q) v(x1.xcell15.qb) v(vdd) v(bl) v(blb) v(x1.vddv) v(x1.gndv)
+save v(xcut.q) v(xcut.qb) v(vdd) v(bl_cut) v(blb_cut) v(vddv_cut) v(gndv_cut)
 
-* read levels with nothing forced
-tran 50p 5n
-meas tran vddv_read find v(x1.vddv) at=5n
-meas tran gndv_read find v(x1.gndv) at=5n
-meas tran vdd_read find v(vdd) at=5n
-set vdd_read = $&vdd_read
-set vddv_read = $&vddv_read
-set gndv_read = $&gndv_read
+* vectors made before the first tran stay in the const plot and outlive each run
+let shift = vector(12)
+let k = 0
 
 * ramp q and record qb
 alter rforce_q = 1e-3
-tran 50p 55n 5n
-let q = v(x1.xcell15.q)
-let qb = v(x1.xcell15.qb)
+tran 50p 75n 25n
+let q = v(xcut.q)
+let qb = v(xcut.qb)
 setscale q
 wrdata butterfly_q.txt qb
-meas tran bl_low min v(bl)
-meas tran blb_low min v(blb)
-meas tran vddv_low min v(x1.vddv)
-meas tran gndv_high max v(x1.gndv)
-let shift = vector(4)
-let shift[0] = $vdd_read - bl_low
-let shift[1] = $vdd_read - blb_low
-let shift[2] = $vddv_read - vddv_low
-let shift[3] = gndv_high - $gndv_read
-let worst = vecmax(shift)
-set shift_q = $&worst
+set sweep_q = $curplot
 
 * ramp qb and record q
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
-tran 50p 55n 5n
-let q = v(x1.xcell15.q)
-let qb = v(x1.xcell15.qb)
+tran 50p 75n 25n
+let q = v(xcut.q)
+let qb = v(xcut.qb)
 setscale qb
 wrdata butterfly_qb.txt q
-meas tran bl_low min v(bl)
-meas tran blb_low min v(blb)
-meas tran vddv_low min v(x1.vddv)
-meas tran gndv_high max v(x1.gndv)
-let shift = vector(4)
-let shift[0] = $vdd_read - bl_low
-let shift[1] = $vdd_read - blb_low
-let shift[2] = $vddv_read - vddv_low
-let shift[3] = gndv_high - $gndv_read
-let worst = vecmax(shift)
-set shift_qb = $&worst
+set sweep_qb = $curplot
 
-* largest departure of the bitlines and rails from their read levels
-let shift = vector(2)
-let shift[0] = $shift_q
-let shift[1] = $shift_qb
-let read_bias_shift_mv = 1000 * vecmax(shift)
+* departure of the bitlines and rails from their levels at the start of each ramp
+foreach run $sweep_q $sweep_qb
+  setplot $run
+  let vdd_read = v(vdd)[0]
+  let vddv_read = v(vddv_cut)[0]
+  let gndv_read = v(gndv_cut)[0]
+  meas tran bl_low min v(bl_cut)
+  meas tran blb_low min v(blb_cut)
+  meas tran vddv_low min v(vddv_cut)
+  meas tran vddv_high max v(vddv_cut)
+  meas tran gndv_low min v(gndv_cut)
+  meas tran gndv_high max v(gndv_cut)
+  let const.shift[const.k] = vdd_read - bl_low
+  let const.shift[const.k + 1] = vdd_read - blb_low
+  let const.shift[const.k + 2] = vddv_read - vddv_low
+  let const.shift[const.k + 3] = vddv_high - vddv_read
+  let const.shift[const.k + 4] = gndv_read - gndv_low
+  let const.shift[const.k + 5] = gndv_high - gndv_read
+  let const.k = const.k + 6
+end
+let read_bias_shift_mv = 1000 * vecmax(const.shift)
 print read_bias_shift_mv
 .endc
 
