@@ -120,9 +120,10 @@ plots: threshold-sweep
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plots.txt
 	$(PYTHON) doc/plots/threshold.py $(BUILD)/sweeps doc/threshold.png
 
-# each block's shortest bench at the crossings of the range, outside CI
+# each block's shortest bench at the crossings of the range, outside CI; CROSSINGS_BENCHES
+# names benches to run again alone, keeping the other rows of doc/crossings.rst
 crossings: all
-	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS)
+	$(PYTHON) benches/sweeps/crossings.py $(SWEEP_JOBS) $(CROSSINGS_BENCHES)
 
 # Column layout, drawn by a Magic script into the build. The script catches its
 # own Tcl errors and prints FAILED, because Magic exits 0 after one.

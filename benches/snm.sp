@@ -35,6 +35,8 @@ xcut bl_cut blb_cut vdd vddv_cut gndv_cut 0 bitcell
 * A 50 ns ramp stands in for .dc, because in HSPICE compatibility mode every DC point is solved
 * afresh with gmin stepping, which is 30 times slower here and once landed on a wrong state.
 * The ramp waits 25 ns for VDDV to settle within 0.2 mV of its read level after the initial conditions.
+* The curves start 0.5 ns into the ramp, because the step in slope at its start kicks the other
+* storage node by about 0.5 mV through the gate-drain capacitance, which reads as a fold at 0 V.
 vforce_q force_q 0 pwl(0 0 25n 0 75n {vdd})
 rforce_q force_q xcut.q 1e12
 vforce_qb force_qb 0 pwl(0 0 25n 0 75n {vdd})
@@ -74,7 +76,7 @@ let k = 0
 
 * ramp q and record qb
 alter rforce_q = 1e-3
-tran 50p 75n 25n
+tran 50p 75n 25.5n
 let q = v(xcut.q)
 let qb = v(xcut.qb)
 setscale q
@@ -84,14 +86,14 @@ set sweep_q = $curplot
 * ramp qb and record q
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
-tran 50p 75n 25n
+tran 50p 75n 25.5n
 let q = v(xcut.q)
 let qb = v(xcut.qb)
 setscale qb
 wrdata butterfly_qb.txt q
 set sweep_qb = $curplot
 
-* departure of the bitlines and rails from their levels at the start of each ramp
+* departure of the bitlines and rails from their levels at the start of each curve
 foreach run $sweep_q $sweep_qb
   setplot $run
   let vdd_read = v(vdd)[0]

@@ -194,7 +194,7 @@ The sense amplifier offset came from its latch
    With a latch pair of W 1 um the StrongARM's offset was set by the latch's mismatch rather than the input pair's. The latch pair is now as wide as the input pair, and the two internal nodes drive equal inverter loads so that the state of the output latch adds no offset. The input offset sigma is about 13 mV over 16 mismatch samples at tt.
 
 The read noise margin sweep started metastable
-   A DC sweep of the forcing sources under ngspice's hs compatibility mode started from an operating point with both storage nodes near 0.78 V and gave half curves. The snm bench now starts the column from set states, lets it settle, and ramps each forcing source in a transient. The square is found in Python (``benches/snm_square.py``).
+   A DC sweep of the forcing sources under ngspice's hs compatibility mode started from an operating point with both storage nodes near 0.78 V and gave half curves. The snm bench now starts the column and the cell under test from set states, lets VDDV settle for 25 ns, and ramps each forcing source in a transient. The cell under test sits beside the column with its word line and bitlines at VDD and its rails at the column's read levels, so the forcing current stays off the column. The square is found in Python (``benches/snm_square.py``).
 
 Simulation
 ----------

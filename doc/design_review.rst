@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed twice before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in either review. Rows 1 to 10 come from the first review and rows 11 to 13 from the second. A third round reviewed the revised sensing plan with a short deck of the planned detector; its findings follow in a table of their own, under the review's numbers, and a last table traces each failure measured on the first release to the bench that now covers it. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
+The plan of the macro was reviewed twice before any circuit was designed. The reviewers had the specification, the plan, the locked limits and the tool notes, and worked concrete cases through the plan by hand. No circuit was simulated in either review. Rows 1 to 10 come from the first review and rows 11 to 13 from the second. A third round reviewed the revised sensing plan with a short deck of the planned detector; its findings follow in a table of their own, under the review's numbers, and a last table traces each failure measured on the built design to the bench that now covers it. Each finding below gives its failing case, its severity, the fix that the design now carries, and the bench, case and figure that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,8 @@ Revised sensing plan
      - A fast PMOS driven by the write enable bypasses VDDV while the word line is open; MASK falls about 1 ns after the word line closes (0.94 ns at tt, 1.64 ns at ss).
      - upset bench: a write then a read strike in the next cycle (detect_read_ns), and strikes at 0.5 ns before and 0.1, 0.5, 1 and 2 ns after the release of MASK, n-drain and p-drain.
 
-Failures measured on the first release
---------------------------------------
+Failures measured on the built design
+-------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,6 @@ Failures measured on the first release
    * - 12
      - A p-drain strike shortly after MASK fell, after a write of the same column, was flagged more than 3 ns after its start.
      - upset bench: strikes swept across the release of MASK, and a write then a read strike in the next cycle (detect_ns, detect_read_ns).
+   * - 13
+     - The snm bench forced a cell inside the column, so the forcing current pulled its bitlines and rails and overstated the read margin.
+     - snm bench: a cell at the column's read bias, read_bias_shift_mv (row snm_read_bias).

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench at the crossings of the range and write doc/crossings.rst.
 
-Usage: python3 benches/sweeps/crossings.py [JOBS]
+Usage: python3 benches/sweeps/crossings.py [JOBS [BENCH ...]]
 
 Each run is a `signoff sim` of one bench at one crossing. The sign-off judges
 every row that the bench feeds; this script only collects its verdict lines
-into a table. A run that gives no verdict is listed as such.
+into a table. A run that gives no verdict is listed as such. Named benches are
+run alone, and their rows replace theirs in the existing table.
 """
 
 import re
@@ -40,6 +41,8 @@ CROSSINGS = [
 ]
 
 ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
+RERUN_NOTE = "Rows of these benches come from a later run of them alone: "
+FIELDS = 6
 FIGURE = re.compile(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)")
 
 
@@ -83,8 +86,8 @@ def run(block, bench, samples, crossing, corner, settings):
     return block, bench, crossing, rows
 
 
-def table(results):
-    """Format the verdicts as a reStructuredText list table."""
+def table(entries, rerun):
+    """Format (block, bench, crossing, row, verdict, figure) entries as a reStructuredText list table."""
     lines = [
         "Crossings",
         "=========",
@@ -93,6 +96,10 @@ def table(results):
         "Each block's shortest bench was run once, outside CI, at the crossings of the specification's range",
         "that the corners leave out, with ``signoff sim benches/sweeps/sweeps.toml BENCH --corner CORNER --at ...``.",
         "The verdict is the sign-off's own, on the schematic.",
+    ]
+    if rerun:
+        lines.append(RERUN_NOTE + ", ".join(sorted(rerun)) + ".")
+    lines += [
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -104,22 +111,67 @@ def table(results):
         "     - Verdict",
         "     - Figure",
     ]
-    for block, bench, crossing, rows in results:
-        for row, verdict, figure in rows:
-            lines += [f"   * - {block}", f"     - {bench}", f"     - {crossing}",
-                      f"     - {row}", f"     - {verdict}", f"     - {figure}"]
+    for entry in entries:
+        lines.append(f"   * - {entry[0]}")
+        lines += [f"     - {field}" for field in entry[1:]]
     return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Return the entries and the rerun benches of an existing table; a garbled table raises ValueError."""
+    entries, rerun = [], set()
+    for line in path.read_text().splitlines():
+        if line.startswith(RERUN_NOTE):
+            rerun = set(line[len(RERUN_NOTE):].rstrip(".").split(", "))
+        elif line.startswith("   * - "):
+            entries.append([line[7:]])
+        elif line.startswith("     - "):
+            if not entries:
+                raise ValueError(f"{path}: a field before the first entry")
+            entries[-1].append(line[7:])
+    if not entries or entries[0] != ["Block", "Bench", "Crossing", "Row", "Verdict", "Figure"]:
+        raise ValueError(f"{path}: no crossings table")
+    for entry in entries:
+        if len(entry) != FIELDS:
+            raise ValueError(f"{path}: entry {entry[0]!r} has {len(entry)} fields, not {FIELDS}")
+    return entries[1:], rerun
 
 
 def main(argv):
     jobs = int(argv[1]) if len(argv) > 1 else 4
+    chosen = argv[2:]
+    known = [bench for _, bench, _ in BENCHES]
+    for bench in chosen:
+        if bench not in known:
+            print(f"crossings: no bench {bench}; the benches are {', '.join(known)}", file=sys.stderr)
+            return 1
     OUT.mkdir(parents=True, exist_ok=True)
     work = [(block, bench, samples, crossing, corner, settings)
             for crossing, corner, settings in CROSSINGS
-            for block, bench, samples in BENCHES]
+            for block, bench, samples in BENCHES
+            if not chosen or bench in chosen]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: run(*item), work))
-    (ROOT / "doc" / "crossings.rst").write_text(table(results))
+    fresh = [[block, bench, crossing, *row] for block, bench, crossing, rows in results for row in rows]
+
+    # Keep the other benches' rows in place and put the fresh ones where theirs stood
+    path = ROOT / "doc" / "crossings.rst"
+    rerun = set()
+    if chosen:
+        old, rerun = read_table(path)
+        fresh_rows = {bench: [entry for entry in fresh if entry[1] == bench] for bench in chosen}
+        entries = []
+        for entry in old:
+            if entry[1] in fresh_rows:
+                entries += fresh_rows.pop(entry[1])
+            elif entry[1] not in chosen:
+                entries.append(entry)
+        for rows in fresh_rows.values():
+            entries += rows
+        rerun |= set(chosen)
+    else:
+        entries = fresh
+    path.write_text(table(entries, rerun))
     print("crossings: wrote doc/crossings.rst")
     return 0
 
