@@ -41,7 +41,7 @@ CROSSINGS = [
 ]
 
 ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
-RERUN_NOTE = "Rows of these benches come from a later run of them alone: "
+RERUN_NOTE = "Rows of these benches come from a later run of them alone (``make crossings CROSSINGS_BENCHES=...``): "
 FIELDS = 6
 FIGURE = re.compile(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)")
 
@@ -159,11 +159,14 @@ def main(argv):
     rerun = set()
     if chosen:
         old, rerun = read_table(path)
-        fresh_rows = {bench: [entry for entry in fresh if entry[1] == bench] for bench in chosen}
+        fresh_rows = {}
+        for entry in fresh:
+            fresh_rows.setdefault((entry[1], entry[2]), []).append(entry)
         entries = []
         for entry in old:
-            if entry[1] in fresh_rows:
-                entries += fresh_rows.pop(entry[1])
+            key = (entry[1], entry[2])
+            if key in fresh_rows:
+                entries += fresh_rows.pop(key)
             elif entry[1] not in chosen:
                 entries.append(entry)
         for rows in fresh_rows.values():

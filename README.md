@@ -32,6 +32,8 @@ The macro has no column multiplexer, so column i holds bit i of every word. The 
 
 Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads). The column is drawn (see Layout), but the extracted column does not yet detect, so the sign-off still simulates the schematic. Unless a row says otherwise, the figures come from one CI run, `bash .ci/run` on a clean clone of commit f73e5a6, which ran `signoff run -j 4` on signoff/column_core.toml and signoff/una_bated.toml (sign-off figures at the five corners of the specification and in four mismatch samples at tt). A dash marks a run in which a strike was missed, so the bench printed no delay.
 
+The two read noise margin rows come from `signoff sim signoff/una_bated.toml snm --corner tt,ss,ff,sf,fs -j 4` on commit 0927100. The margin is that of a cell at the column's read bias: its word line and both bitlines at VDD, and its rails at the levels that both sensing cells give while the column reads word 15. The second row, a limit of the project's own, shows that the sweeps leave that bias in place.
+
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | Macro errors (calibration, 16 writes and reads, one upset, clear) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -47,7 +49,8 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, the
 | False flags across a 100 mV supply step in 100 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 | False flags under 200 mV pp ripple (stretch) | 0 | 0 | 16 | 0 | 0 | 16 |
 | Read access, word line to sense output, far column (ns) | 4 | 1.80 | 2.90 | 1.38 | 2.78 | 2.18 |
-| Read noise margin, mean minus 3 sigma of 30 samples (mV) | 100 | 377 | 390 | 308 | 370 | 356 |
+| Read noise margin, mean minus 3 sigma of 30 samples (mV) | 100 | 350 | 363 | 296 | 284 | 341 |
+| Largest movement of the snm bench's bitlines and rails from their read levels, 30 samples (mV) | 5 | 0.95 | 0.87 | 1.18 | 0.92 | 1.89 |
 | Bias settled after the supply reaches 1.62 V (us) | 5 | 1.40 | 1.74 | 1.18 | 1.37 | 1.41 |
 
 Under mismatch (four samples at tt): the upset bench flags every strike in one sample (2.56 ns) and misses p-drain strikes in the other three, the ripple bench raises 1 or 2 false flags in each sample after calibration ends in CAL_FAIL after 51 cycles, and the drift bench (trims found at 125 C and 1.98 V, reads under ripple at -40 C and 1.62 V; trims found cold, 1.1 Qc strikes hot) gives 0 false flags and flags in 1.47 to 1.83 ns. The GND sensor alone misses its 1.1 Qc p-drain strikes at code 10 at every corner. Every unmet row stands in `signoff/pending` with its figure and reason, and the design notes give the causes and the cells tried on the column benches since. The threshold of every trim code of both sensing cells at each corner is plotted in doc/threshold.png (`make threshold-sweep` and `make plots`), and doc/crossings.rst holds each block's shortest bench at the crossings of the range (`make crossings`).
