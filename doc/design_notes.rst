@@ -232,6 +232,12 @@ FIRE outlasts the upset by about 30 ns
 BUSY was read on the edge it falls on
    Four mismatch samples of the ripple bench at tt reported BUSY still high at the end of calibration. Those runs read BUSY exactly at the 51st falling edge from the reset release, the edge on which a calibration ending in CAL_FAIL drops it. Both benches now read BUSY 10 ns later, and the CI run gave 51 cycles at ss, ff and fs and 7 to 8 false flags in each mismatch sample.
 
+The snm bench's cell under test started in a wrong state
+   With the cell under test forced low through 1 mohm and no start state of its own, the operating point of the q sweep at tt failed dynamic gmin stepping, and true gmin stepping ended in a state that the circuit cannot hold (a buffer's output at 0.85 V with its input low). VDDV then recovered through the series device during the sweep, and ``read_bias_shift_mv`` read 457 mV. An ``.ic`` of q low and qb high on the cell under test gives a proper operating point for both sweeps.
+
+The snm curves folded at 0 V
+   At the five corners with 30 samples, 12 of 150 curves failed the fold check of ``snm_square.py`` on their first few points. The step in slope at the start of the ramp couples through the gate-drain capacitance and lifts the other storage node by about 0.5 mV within 0.1 ns, faster than the forced node rises. The curves now start 0.5 ns into the ramp, with the forced node at 18 mV at 1.8 V, and all 150 pass.
+
 Layout
 ------
 
