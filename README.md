@@ -32,7 +32,7 @@ The macro has no column multiplexer, so column i holds bit i of every word. The 
 
 Every figure below comes from the schematic (leaf cells netlisted by xschem, the levels above with estimated wire loads). The column is drawn (see Layout), but the extracted column does not yet detect, so the sign-off still simulates the schematic. Unless a row says otherwise, the figures come from one CI run, `bash .ci/run` on a clean clone of commit f73e5a6, which ran `signoff run -j 4` on signoff/column_core.toml and signoff/una_bated.toml (sign-off figures at the five corners of the specification and in four mismatch samples at tt). A dash marks a run in which a strike was missed, so the bench printed no delay.
 
-The two read noise margin rows come from `signoff sim signoff/una_bated.toml snm --corner tt,ss,ff,sf,fs -j 4` on commit 0927100, and the CI run of commit e5c4b00 gave the same figures. The margin is that of a cell at the column's read bias: its word line and both bitlines at VDD, and its rails at the levels that both sensing cells give while the column reads word 15. The second row, a limit of the project's own, shows that the sweeps leave that bias in place.
+The two read noise margin rows come from `signoff sim signoff/una_bated.toml snm --corner tt,ss,ff,sf,fs -j 4` on commit 0927100, and the CI runs of commits e5c4b00 and a56e923 gave the same figures. The margin is that of a cell at the column's read bias: its word line and both bitlines at VDD, and its rails at the levels that both sensing cells give while the column reads word 15. The second row, a limit of the project's own, shows that the sweeps leave that bias in place.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -63,18 +63,18 @@ column_core, one column of the macro, is drawn by `layout/column_core.tcl` (show
 
 ## Run time
 
-The minutes below are from the CI run of commit e5c4b00, `bash .ci/run` on a clean clone with an empty HOME and no other simulation on the 8-core machine (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). A whole-core run holds 4.2 to 4.8 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 101 minutes, nearly all of it in the sign-off's spec check of una_bated (6033 s); column_core's checks took under a minute. That is longer than the 60 minutes asked, and the summed 397 minutes would take over three hours on two cores; the pending list says so.
+The minutes below are from the CI run of commit a56e923, `bash .ci/run` on a clean clone with the shared lock beside it, an empty HOME and no other simulation on the 8-core machine (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). A whole-core run holds 4.2 to 4.8 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 96 minutes, nearly all of it in the sign-off's spec check of una_bated (5728 s); column_core's checks took under a minute. That is longer than the 60 minutes asked, and the summed 376 minutes would take over three hours on two cores; the pending list says so.
 
 | Bench | Runs | Longest run (min) | Summed run time (min) | Wall (min) |
 |---|---|---|---|---|
-| macro | 5 | 17.1 | 72.8 | 26.5 |
-| ripple | 9 | 24.4 | 190.8 | 59.4 |
-| upset | 9 | 10.0 | 68.0 | 22.5 |
-| drift | 4 | 7.4 | 25.5 | 9.3 |
-| snm | 150 | 0.2 | 21.9 | 8.6 |
-| startup | 5 | 3.3 | 15.1 | 6.2 |
-| access | 5 | 0.6 | 2.8 | 2.6 |
-| all | 187 | | 396.9 | 100.5 |
+| macro | 5 | 17.4 | 73.6 | 26.4 |
+| ripple | 9 | 23.1 | 183.7 | 56.4 |
+| upset | 9 | 8.5 | 60.6 | 21.2 |
+| drift | 4 | 6.5 | 23.0 | 8.7 |
+| snm | 150 | 0.2 | 19.3 | 7.9 |
+| startup | 5 | 2.8 | 13.3 | 5.3 |
+| access | 5 | 0.6 | 2.3 | 1.8 |
+| all | 187 | | 375.7 | 95.4 |
 
 ## Pins
 
