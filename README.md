@@ -87,7 +87,7 @@ The minutes below are from the CI run of commit a56e923, `bash .ci/run` on a cle
 | ADDR[3:0] | in | word address |
 | DIN[15:0] | in | write data |
 | WMASK[15:0] | in | bits written |
-| DOUT[15:0] | out | read data, held until the next read |
+| DOUT[15:0] | out | read data, held until the next read. DOUT is the sense amplifier's output with no buffer; the read access row holds for the column's 10 fF of wire and one standard-cell input (sky130_fd_sc_hd__buf_1) placed at the macro edge, so register DOUT there |
 | FLAG[15:0] | out | column upset flags, asynchronous |
 | CLR | in | clears every flag on its rising edge, asynchronous |
 | BUSY | out | calibration running; high from reset until the calibration ends |
