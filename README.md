@@ -63,18 +63,18 @@ column_core, one column of the macro, is drawn by `layout/column_core.tcl` (show
 
 ## Run time
 
-The minutes below are from the CI run of commit a56e923, `bash .ci/run` on a clean clone with the shared lock beside it, an empty HOME and no other simulation on the 8-core machine (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). A whole-core run holds 4.2 to 4.8 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 96 minutes, nearly all of it in the sign-off's spec check of una_bated (5728 s); column_core's checks took under a minute. That is longer than the 60 minutes asked, and the summed 376 minutes would take over three hours on two cores; the pending list says so.
+The minutes below are from the CI run of commit f88d0fe, `bash .ci/run` on a clean clone with the shared lock beside it, an empty HOME and no other simulation on the 8-core machine (`python3 benches/run_minutes.py build/signoff/una_bated` in its clone). A whole-core run holds 4.2 to 4.8 GB, so `make test` runs four sign-off jobs at once (`SIGNOFF_JOBS`). Each ngspice run uses one thread, so the summed run time is close to the CPU time. The whole CI run took 94 minutes, nearly all of it in the sign-off's spec check of una_bated (5563 s); column_core's checks took under a minute. That is longer than the 60 minutes asked, and the summed 362 minutes would take over three hours on two cores; the pending list says so.
 
 | Bench | Runs | Longest run (min) | Summed run time (min) | Wall (min) |
 |---|---|---|---|---|
-| macro | 5 | 17.4 | 73.6 | 26.4 |
-| ripple | 9 | 23.1 | 183.7 | 56.4 |
-| upset | 9 | 8.5 | 60.6 | 21.2 |
-| drift | 4 | 6.5 | 23.0 | 8.7 |
-| snm | 150 | 0.2 | 19.3 | 7.9 |
-| startup | 5 | 2.8 | 13.3 | 5.3 |
-| access | 5 | 0.6 | 2.3 | 1.8 |
-| all | 187 | | 375.7 | 95.4 |
+| macro | 5 | 19.6 | 82.5 | 29.1 |
+| ripple | 9 | 19.6 | 157.2 | 48.7 |
+| upset | 9 | 8.8 | 65.8 | 22.6 |
+| drift | 4 | 7.2 | 24.3 | 9.6 |
+| snm | 150 | 0.2 | 18.1 | 7.7 |
+| startup | 5 | 2.7 | 12.9 | 5.2 |
+| access | 5 | 0.3 | 1.5 | 1.5 |
+| all | 187 | | 362.4 | 92.7 |
 
 ## Pins
 
