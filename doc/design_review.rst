@@ -161,5 +161,5 @@ Failures measured on the built design
      - The snm bench forced a cell inside the column, so the forcing current pulled its bitlines and rails and overstated the read margin.
      - snm bench: a cell at the column's read bias, read_bias_shift_mv (row snm_read_bias).
    * - 14
-     - DOUT, an unbuffered sense output, had no stated load; with layout parasitics at ss, 100 fF more missed the read access limit.
+     - DOUT, an unbuffered sense output, had no stated load; a route longer than the access bench's could miss read access at ss.
      - access bench: Q drives one sky130_fd_sc_hd__buf_1 input, the DOUT load in the Pins table.
